@@ -1,0 +1,48 @@
+"""Open-loop DC gain at -1, 0 and +1 V differential output, the worst of the three."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from notaboost import MeasureError, read_wrdata, transfer_gain, worst
+
+LEVELS = {"m1": -1.0, "0": 0.0, "p1": 1.0}
+SPAN = 0.06
+VCM = 1.5
+# the outputs must follow the dc law, never sit at a rail
+CM_WINDOW = 0.050
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    parts = [read_wrdata(folder / name, ["vout", "vin", "vcmo"]) for name in ("dcgain_down.dat", "dcgain_up.dat")]
+    output = np.concatenate([part["vout"] for part in parts])
+    input = np.concatenate([part["vin"] for part in parts])
+    common = np.concatenate([part["vcmo"] for part in parts])
+    setting = np.concatenate([sign * list(part.values())[0] for sign, part in zip((-1, 1), parts)])
+
+    placed = float(np.max(np.abs(output - setting)))
+    shifted = float(np.max(np.abs(common - VCM)))
+    print(f"placement_mv = {placed * 1e3:.3f}")
+    print(f"cm_shift_mv = {shifted * 1e3:.2f}")
+    if placed > 0.010 or shifted > CM_WINDOW:
+        raise MeasureError("the outputs are not where the dc law puts them")
+
+    gains = []
+    for name, level in LEVELS.items():
+        gain = transfer_gain(output, input, level, SPAN)
+        if gain <= 0:
+            raise MeasureError(f"gain of {gain:g} at {level} V: the loop is not negative")
+        gain_db = 20 * math.log10(gain)
+        print(f"gain_{name}_db = {gain_db:.2f}")
+        gains.append(gain_db)
+    print(f"gain_db = {worst(gains, 'min'):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+* shared test fixture of the loop benches: the stage opened at every loop, its sources and its dc law
+.include open_stage.spice
+.param vicm=1.5 hold1=0
+
+* the bottom plates float in p2 with only junction leakage on them, so every node gets 1 Tohm to ground
+.option method=gear rshunt=1e12
+
+vsup vsupply 0 {vdd}
+rsup vsupply vdd 1
+iref vdd iref 10u
+vvcm svcm 0 1.5
+rvcm svcm vcm 10
+vvinp svinp 0 {vicm}
+vvinn svinn 0 {vicm}
+rinp svinp vinp 1k
+rinn svinn vinn 1k
+
+* clocks run in the transient and hold one phase (hold1 = 1 for the sampling phase) at dc
+vp1 sp1 0 dc {vdd*hold1} pulse(0 {vdd} 0 1n 1n 243n 500n)
+vp1b sp1b 0 dc {vdd*(1-hold1)} pulse({vdd} 0 0 1n 1n 243n 500n)
+vp1e sp1e 0 dc {vdd*hold1} pulse(0 {vdd} 0 1n 1n 240n 500n)
+vp1eb sp1eb 0 dc {vdd*(1-hold1)} pulse({vdd} 0 0 1n 1n 240n 500n)
+vp2 sp2 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 250n 1n 1n 243n 500n)
+vp2b sp2b 0 dc {vdd*hold1} pulse({vdd} 0 250n 1n 1n 243n 500n)
+rp1 sp1 p1 100
+rp1b sp1b p1b 100
+rp1e sp1e p1e 100
+rp1eb sp1eb p1eb 100
+rp2 sp2 p2 100
+rp2b sp2b p2b 100
+
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b
++ outp outn vbn yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb open_stage
+xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
+xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
+
+* dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm
+lcfp yap outp 1e9
+lcfn yan outn 1e9
+ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbn)-v(vcm)'
+lcm cmlaw vca 1e9

@@ -1,0 +1,73 @@
+"""Phase margins of a loop bench from its Tian probe runs, after its operating-point check."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from notaboost import MeasureError, loop_gain_tian, phase_margin, read_wrdata, worst
+
+# the dc law must place the outputs and vctl where the clocked circuit settles
+OP_TOLERANCE_V = 0.010
+
+
+def operating_point_error(folder, phases):
+    path = folder / "opcheck.txt"
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = path.read_text().split("\n")[1:]
+    seen, largest = set(), 0.0
+    for row in filter(None, (line.strip() for line in rows)):
+        fields = row.split()
+        if len(fields) != 4:
+            raise MeasureError(f"{path}: unreadable line '{row}'")
+        phase, node, at_op, in_tran = fields
+        try:
+            error = abs(float(at_op) - float(in_tran))
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line '{row}'") from None
+        if error != error:
+            raise MeasureError(f"{path}: not a number in '{row}'")
+        seen.add(phase)
+        largest = max(largest, error)
+    if missing := set(phases) - seen:
+        raise MeasureError(f"{path} has no line for {sorted(missing)}")
+    return largest
+
+
+def probe_quantity(table, mode):
+    vectors = list(table.values())[1:]
+    if mode == "single":
+        return vectors[0]
+    if len(vectors) != 2:
+        raise MeasureError(f"a {mode} probe needs both sides, found {len(vectors)} vectors")
+    return (vectors[0] - vectors[1]) / 2 if mode == "dm" else (vectors[0] + vectors[1]) / 2
+
+
+def main(modes, phases):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    error = operating_point_error(folder, phases)
+    print(f"opcheck_mv = {error * 1e3:.3f}")
+    if error > OP_TOLERANCE_V:
+        raise SystemExit(f"operating point differs from the transient by {error * 1e3:.1f} mV")
+
+    for mode in modes:
+        margins = []
+        for phase in phases:
+            voltage = read_wrdata(folder / f"vinj_{mode}_{phase}.dat")
+            current = read_wrdata(folder / f"iinj_{mode}_{phase}.dat")
+            f = list(voltage.values())[0]
+            gain = loop_gain_tian(probe_quantity(voltage, mode), probe_quantity(current, mode))
+            margin, crossover = phase_margin(f, gain)
+            label = "cm_" if mode == "cm" else ""
+            print(f"{label}pm_{phase}_deg = {margin:.2f}")
+            print(f"{label}fc_{phase}_mhz = {crossover / 1e6:.2f}")
+            margins.append(margin)
+        print(f"{'cm_' if mode == 'cm' else ''}pm_deg = {worst(margins, 'min'):.2f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: loop_post.py MODES PHASES (e.g. dm,cm p2,p1)")
+    main(sys.argv[1].split(","), sys.argv[2].split(","))

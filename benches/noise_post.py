@@ -1,0 +1,60 @@
+"""Input-referred sampled noise of the stage, an estimate from kT/C and .noise."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from notaboost import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from loop_post import OP_TOLERANCE_V, operating_point_error
+
+BOLTZMANN = 1.380649e-23
+UNITS_IN_CS = 4
+GAIN = 4
+
+
+def terms(kelvin, unit, cin, output_p2, input_p1):
+    """Mean-square input-referred terms in V^2, differential."""
+    cs, cf = UNITS_IN_CS * unit, unit
+    return {
+        "cs": 2 * BOLTZMANN * kelvin / cs,
+        "cf": 2 * BOLTZMANN * kelvin / cf / GAIN**2,
+        "p2": output_p2 / GAIN**2,
+        "p1": input_p1 * (cin / cs) ** 2,
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    error = operating_point_error(folder, ["p1", "p2"])
+    print(f"opcheck_mv = {error * 1e3:.3f}")
+    if error > OP_TOLERANCE_V:
+        raise SystemExit(f"operating point differs from the transient by {error * 1e3:.1f} mV")
+
+    path = folder / "noise.txt"
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    fields = path.read_text().split()
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable '{' '.join(fields)}'") from None
+    if len(values) != 5 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"{path}: expected five positive numbers, found '{' '.join(fields)}'")
+    kelvin, unit, cin, output_p2, input_p1 = values
+
+    parts = terms(kelvin, unit, cin, output_p2, input_p1)
+    for name, value in parts.items():
+        print(f"{name}_uv = {math.sqrt(value) * 1e6:.2f}")
+    print(f"cunit_pf = {unit * 1e12:.4f}")
+    print(f"cin_pf = {cin * 1e12:.4f}")
+    print(f"vin_uv = {math.sqrt(sum(parts.values())) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+"""Gain, settling, supply current and offset of the settle bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from notaboost import (MeasureError, average_current, edges, read_wrdata, sample_at,
+                       settling_error_pct, settling_time)
+
+PERIODS = 7
+LONG_PHASE = 5
+SETTLED_AT = 200e-9
+STRETCH_AT = 150e-9
+BAND_PCT = 0.025
+# the adc capacitor is read this long after p2 falls, once its switch is fully open
+HOLD_DELAY = 10e-9
+# the supply current is averaged over the fourth period, a normal one
+CURRENT_WINDOW = (1500e-9, 2000e-9)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(p1)", "v(p2)",
+                                               "v(svinp)", "v(svinn)", "i(vsup)"])
+    t = wave["time"]
+    adc = wave["v(adcp)"] - wave["v(adcn)"]
+    vin = wave["v(svinp)"] - wave["v(svinn)"]
+
+    p2_rise = edges(t, wave["v(p2)"], vdd / 2, rising=True)
+    p2_fall = edges(t, wave["v(p2)"], vdd / 2, rising=False)
+    p1_fall = edges(t, wave["v(p1)"], vdd / 2, rising=False)
+    if not len(p2_rise) == len(p2_fall) == len(p1_fall) == PERIODS:
+        raise MeasureError(f"expected {PERIODS} clock periods, found p2 {len(p2_rise)}/{len(p2_fall)}, p1 {len(p1_fall)}")
+    if np.any(p2_fall <= p2_rise) or np.any(p2_rise <= p1_fall):
+        raise MeasureError("clock edges out of order")
+    widths = p2_fall - p2_rise
+    if int(np.argmax(widths)) != LONG_PHASE or widths[LONG_PHASE] < 1e-6:
+        raise MeasureError("the long amplification phase is not where the bench puts it")
+
+    sampled = sample_at(t, vin, p1_fall)
+    held = sample_at(t, adc, p2_fall + HOLD_DELAY)
+    gain = (held[LONG_PHASE] - held[LONG_PHASE - 1]) / (sampled[LONG_PHASE] - sampled[LONG_PHASE - 1])
+
+    start, end = p2_rise[LONG_PHASE], p2_fall[LONG_PHASE]
+    final = sample_at(t, adc, end - 2e-9)
+    window = (t >= start) & (t <= end - 2e-9)
+    error = settling_error_pct(t, adc, start + SETTLED_AT, final, final)
+    stretch = settling_error_pct(t, adc, start + STRETCH_AT, final, final)
+    settle = settling_time(t[window], adc[window], t[window][0], final, BAND_PCT, final) + t[window][0] - start
+
+    current = -average_current(t, wave["i(vsup)"], *CURRENT_WINDOW)
+    if current <= 0:
+        raise MeasureError(f"supply current of {current:g} A flows the wrong way")
+
+    print(f"gain = {gain:.6f}")
+    print(f"final_v = {final:.6f}")
+    print(f"error_pct = {error:.6f}")
+    print(f"error_stretch_pct = {stretch:.6f}")
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"idd_ma = {current * 1e3:.4f}")
+    print(f"offset_mv = {held[-1] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+.subckt sampler vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b
+
+* sampling capacitors, p side
+xcsp1 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit, four units make cs = 4*cf
+xcsp2 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+xcsp3 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+xcsp4 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+
+* sampling capacitors, n side
+xcsn1 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit, four units make cs = 4*cf
+xcsn2 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+xcsn3 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+xcsn4 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+
+* feedback and output capacitors
+xcfp yp outp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, sets gain 4 with cs
+xcfn yn outn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, sets gain 4 with cs
+xcxp outp vss cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF fixed output load
+xcxn outn vss cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF fixed output load
+
+* sin, input to bottom plate
+xminp vinp p1 bp vss sg13_hv_nmos w=20u l=0.45u ng=4 $ with the 40u pmos: 123-133 ohm over 1.375-1.625 V at tt 3.3 V, flat ron for low thd
+xmipp vinp p1b bp vdd sg13_hv_pmos w=40u l=0.4u ng=4 $ wide pmos flattens ron at the top of the input range
+xminn vinn p1 bn vss sg13_hv_nmos w=20u l=0.45u ng=4 $ as xminp
+xmipn vinn p1b bn vdd sg13_hv_pmos w=40u l=0.4u ng=4 $ as xmipp
+
+* stop, top plate to vcm, opens first
+xmtnp xp p1e vcm vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 390 ohm at ss 3.0 V -40 C (620 ohm at 85 C), under 2.5 ns with cs, small to keep xp parasitic low
+xmtpp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ minimal pmos, partly cancels the nmos injection
+xmtnn xn p1e vcm vss sg13_hv_nmos w=10u l=0.45u ng=2 $ as xmtnp
+xmtpn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xmtpp
+
+* sxy, top plate to summing node
+xmxnp xp p2 yp vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 390 ohm at ss 3.0 V -40 C (620 ohm at 85 C), pole with cs far above the loop bandwidth
+xmxpp xp p2b yp vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ minimal pmos, both terminals sit on the summing node in p2
+xmxnn xn p2 yn vss sg13_hv_nmos w=10u l=0.45u ng=2 $ as xmxnp
+xmxpn xn p2b yn vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xmxpp
+
+* sres, cf reset and unity gain
+xmrnp yp p1 outp vss sg13_hv_nmos w=16u l=0.45u ng=2 $ 263 ohm at ss 3.0 V -40 C with the node at 1.5 V (target 300), nmos carries it all
+xmrpp yp p1b outp vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ small pmos, hardly conducts at 1.5 V, kept for injection balance
+xmrnn yn p1 outn vss sg13_hv_nmos w=16u l=0.45u ng=2 $ as xmrnp
+xmrpn yn p1b outn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmrpp
+
+* sbb, bottom plate short
+xmbn bp p2 bn vss sg13_hv_nmos w=10u l=0.45u ng=2 $ under 620 ohm at ss 3.0 V -40 C over 1.25-1.75 V, sits inside the amplification loop
+xmbp bp p2b bn vdd sg13_hv_pmos w=10u l=0.4u ng=2 $ covers the upper input range where the nmos fades
+
+* sadc, output to adc sampling capacitor
+xmanp outp p2 adcp vss sg13_hv_nmos w=4u l=0.45u ng=2 $ with the 8u pmos: 1.26 kohm worst at ss 3.0 V -40 C (1.46 kohm at 85 C) over 1.0-2.0 V, 1.5 ns with the adc cap, small for low injection
+xmapp outp p2b adcp vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ carries the top of the output swing where the nmos is off
+xmann outn p2 adcn vss sg13_hv_nmos w=4u l=0.45u ng=2 $ as xmanp
+xmapn outn p2b adcn vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ as xmapp
+
+* sadc dummies
+* Half-size dummies on the adc side take back most of the charge that sadc dumps when it opens. That charge follows the output level and otherwise shows up as gain error and third-order distortion in the adc samples.
+xmdnp adcp p2b adcp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ half of xmanp, the split is close to 50/50 with 1 ns clock edges
+xmdpp adcp p2 adcp vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ half of xmapp
+xmdnn adcn p2b adcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as xmdnp
+xmdpn adcn p2 adcn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmdpp
+
+* estimated wire loads
+cwbp bp vss 5f $ estimated wire load
+cwbn bn vss 5f $ estimated wire load
+cwxp xp vss 5f $ estimated wire load
+cwxn xn vss 5f $ estimated wire load
+cwyp yp vss 5f $ estimated wire load
+cwyn yn vss 5f $ estimated wire load
+cwop outp vss 10f $ estimated wire load
+cwon outn vss 10f $ estimated wire load
+cwap adcp vss 5f $ estimated wire load
+cwan adcn vss 5f $ estimated wire load
+
+.ends sampler
