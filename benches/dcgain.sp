@@ -15,8 +15,8 @@ vp2b p2b 0 0
 
 xbias vdd 0 iref vbn vbp vbcn vbcp ibn ibp bias
 xota vdd 0 inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbp vbp vbn vctl ota
-xboostn vdd 0 fnp fnn gcnp gcnn vbcn ibn boostn
-xboostp vdd 0 spp spn gcpp gcpn vbcp ibp boostp
+xboostn vdd 0 fnp fnn gcnp gcnn gcnp gcnn vbcn ibn boostn
+xboostp vdd 0 spp spn gcpp gcpn gcpp gcpn vbcp ibp boostp
 xcmfb vdd 0 outp outn vcm vbn vctl p1 p1b p2 p2b cmfb
 
 * dc law: the outputs follow vset through unity feedback, and vctl sits at its refresh level against vcm

@@ -15,11 +15,11 @@ vwcmp vcb vca 0
 .control
 save outp outn vca ybp ybn vprp#branch vprn#branch
 tran 0.5n 5000n 0 1n
-meas tran tran_outp_p2 find v(outp) at=4993n
+meas tran tran_outp_p2 find v(outp) at=4743n
 set tran_outp_p2 = "$&tran_outp_p2"
-meas tran tran_outn_p2 find v(outn) at=4993n
+meas tran tran_outn_p2 find v(outn) at=4743n
 set tran_outn_p2 = "$&tran_outn_p2"
-meas tran tran_vctl_p2 find v(vca) at=4993n
+meas tran tran_vctl_p2 find v(vca) at=4743n
 set tran_vctl_p2 = "$&tran_vctl_p2"
 echo "phase node op tran" > opcheck.txt
 

@@ -15,17 +15,17 @@ vwcmp vcb vca 0
 .control
 save outp outn vca gpbp gpbn vprp#branch vprn#branch
 tran 0.5n 5000n 0 1n
-meas tran tran_outp_p2 find v(outp) at=4993n
+meas tran tran_outp_p2 find v(outp) at=4743n
 set tran_outp_p2 = "$&tran_outp_p2"
-meas tran tran_outn_p2 find v(outn) at=4993n
+meas tran tran_outn_p2 find v(outn) at=4743n
 set tran_outn_p2 = "$&tran_outn_p2"
-meas tran tran_vctl_p2 find v(vca) at=4993n
+meas tran tran_vctl_p2 find v(vca) at=4743n
 set tran_vctl_p2 = "$&tran_vctl_p2"
-meas tran tran_outp_p1 find v(outp) at=4743n
+meas tran tran_outp_p1 find v(outp) at=4993n
 set tran_outp_p1 = "$&tran_outp_p1"
-meas tran tran_outn_p1 find v(outn) at=4743n
+meas tran tran_outn_p1 find v(outn) at=4993n
 set tran_outn_p1 = "$&tran_outn_p1"
-meas tran tran_vctl_p1 find v(vca) at=4743n
+meas tran tran_vctl_p1 find v(vca) at=4993n
 set tran_vctl_p1 = "$&tran_vctl_p1"
 echo "phase node op tran" > opcheck.txt
 

@@ -15,21 +15,26 @@ vvinn svinn 0 {vicm}
 rinp svinp vinp 1k
 rinn svinn vinn 1k
 
-* clocks run in the transient and hold one phase (hold1 = 1 for the sampling phase) at dc
-vp1 sp1 0 dc {vdd*hold1} pulse(0 {vdd} 0 1n 1n 243n 500n)
-vp1b sp1b 0 dc {vdd*(1-hold1)} pulse({vdd} 0 0 1n 1n 243n 500n)
-vp1e sp1e 0 dc {vdd*hold1} pulse(0 {vdd} 0 1n 1n 240n 500n)
-vp1eb sp1eb 0 dc {vdd*(1-hold1)} pulse({vdd} 0 0 1n 1n 240n 500n)
-vp2 sp2 0 dc {vdd*(1-hold1)} pulse(0 {vdd} 250n 1n 1n 243n 500n)
-vp2b sp2b 0 dc {vdd*hold1} pulse({vdd} 0 250n 1n 1n 243n 500n)
+* clocks run in the transient, amplification phase first so that they start where the dc
+* values put them, and hold one phase (hold1 = 1 for the sampling phase) at dc
+vp1 sp1 0 dc {vdd*hold1} pulse(0 {vdd} 250n 1n 1n 243n 500n)
+vp1b sp1b 0 dc {vdd*(1-hold1)} pulse({vdd} 0 250n 1n 1n 243n 500n)
+vp1e sp1e 0 dc {vdd*hold1} pulse(0 {vdd} 250n 1n 1n 240n 500n)
+vp1eb sp1eb 0 dc {vdd*(1-hold1)} pulse({vdd} 0 250n 1n 1n 240n 500n)
+vp2 sp2 0 dc {vdd*(1-hold1)} pulse({vdd} 0 244n 1n 1n 255n 500n)
+vp2b sp2b 0 dc {vdd*hold1} pulse(0 {vdd} 244n 1n 1n 255n 500n)
+vp2e sp2e 0 dc {vdd*(1-hold1)} pulse({vdd} 0 241n 1n 1n 258n 500n)
+vp2eb sp2eb 0 dc {vdd*hold1} pulse(0 {vdd} 241n 1n 1n 258n 500n)
 rp1 sp1 p1 100
 rp1b sp1b p1b 100
 rp1e sp1e p1e 100
 rp1eb sp1eb p1eb 100
 rp2 sp2 p2 100
 rp2b sp2b p2b 100
+rp2e sp2e p2e 100
+rp2eb sp2eb p2eb 100
 
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 + outp outn vbn yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb open_stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u

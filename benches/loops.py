@@ -18,7 +18,7 @@ BENCHES = {
 }
 
 # last instant of each held phase in the tenth period of the transient
-PHASE_END_NS = {"p1": 4743, "p2": 4993}
+PHASE_END_NS = {"p1": 4993, "p2": 4743}
 
 
 def probe(cut, mode):

@@ -10,10 +10,10 @@ vwboostpp gpbp gpap 0
 vwboostpn gpbn gpan 0
 vwcm vcb vca 0
 
-* one capacitor unit of the sampler, measured at the corner, and the corner temperature
+* one capacitor unit of the sampler, measured at the corner
 xcunit cunit 0 cap_cmim w=25.82e-6 l=25.82e-6
-vcunit cunit 0 dc 0 ac 1
-btemp temperature 0 v=temper
+rcunit cdrive cunit 1
+vcunit cdrive 0 dc 0 ac 1
 
 * ngspice aborts a .noise whose reference source has no ac value, and no input of the stage is live in both phases
 vnref nref 0 dc 0 ac 1
@@ -22,13 +22,13 @@ rnref nref 0 1k
 .control
 save outp outn vca
 tran 0.5n 5000n 0 1n
-meas tran tran_outp find v(outp) at=4993n
+meas tran tran_outp find v(outp) at=4743n
 set tran_outp = "$&tran_outp"
-meas tran tran_outn find v(outn) at=4993n
+meas tran tran_outn find v(outn) at=4743n
 set tran_outn = "$&tran_outn"
-meas tran tran_outp1 find v(outp) at=4743n
+meas tran tran_outp1 find v(outp) at=4993n
 set tran_outp1 = "$&tran_outp1"
-meas tran tran_outn1 find v(outn) at=4743n
+meas tran tran_outn1 find v(outn) at=4993n
 set tran_outn1 = "$&tran_outn1"
 echo "phase node op tran" > opcheck.txt
 
@@ -36,8 +36,6 @@ echo "phase node op tran" > opcheck.txt
 alterparam hold1 = 0
 reset
 op
-let tk = v(temperature) + 273.15
-set tkv = "$&tk"
 let op_outp = v(outp)
 let op_outn = v(outn)
 echo "p2 outp $&op_outp $tran_outp" >> opcheck.txt
@@ -68,6 +66,6 @@ noise v(ybp,ybn) vnref dec 20 1k 10g
 let vin2 = onoise_total^2
 set vin2v = "$&vin2"
 
-echo "$tkv $cuv $cinv $vout2v $vin2v" > noise.txt
+echo "$cuv $cinv $vout2v $vin2v" > noise.txt
 .endc
 .end

@@ -44,9 +44,11 @@ def main():
         values = [float(field) for field in fields]
     except ValueError:
         raise MeasureError(f"{path}: unreadable '{' '.join(fields)}'") from None
-    if len(values) != 5 or not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasureError(f"{path}: expected five positive numbers, found '{' '.join(fields)}'")
-    kelvin, unit, cin, output_p2, input_p1 = values
+    if len(values) != 4 or not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"{path}: expected four positive numbers, found '{' '.join(fields)}'")
+    unit, cin, output_p2, input_p1 = values
+    # the deck runs at the corner's temperature, which signoff passes on
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     parts = terms(kelvin, unit, cin, output_p2, input_p1)
     for name, value in parts.items():

@@ -25,7 +25,7 @@ CURRENT_WINDOW = (1500e-9, 2000e-9)
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(p1)", "v(p2)",
+    wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(p1)", "v(p2)", "v(p2e)",
                                                "v(svinp)", "v(svinn)", "i(vsup)"])
     t = wave["time"]
     adc = wave["v(adcp)"] - wave["v(adcn)"]
@@ -33,10 +33,11 @@ def main():
 
     p2_rise = edges(t, wave["v(p2)"], vdd / 2, rising=True)
     p2_fall = edges(t, wave["v(p2)"], vdd / 2, rising=False)
+    p2e_fall = edges(t, wave["v(p2e)"], vdd / 2, rising=False)
     p1_fall = edges(t, wave["v(p1)"], vdd / 2, rising=False)
-    if not len(p2_rise) == len(p2_fall) == len(p1_fall) == PERIODS:
+    if not len(p2_rise) == len(p2_fall) == len(p2e_fall) == len(p1_fall) == PERIODS:
         raise MeasureError(f"expected {PERIODS} clock periods, found p2 {len(p2_rise)}/{len(p2_fall)}, p1 {len(p1_fall)}")
-    if np.any(p2_fall <= p2_rise) or np.any(p2_rise <= p1_fall):
+    if np.any(p2e_fall <= p2_rise) or np.any(p2_fall <= p2e_fall) or np.any(p2_rise <= p1_fall):
         raise MeasureError("clock edges out of order")
     widths = p2_fall - p2_rise
     if int(np.argmax(widths)) != LONG_PHASE or widths[LONG_PHASE] < 1e-6:
@@ -46,9 +47,10 @@ def main():
     held = sample_at(t, adc, p2_fall + HOLD_DELAY)
     gain = (held[LONG_PHASE] - held[LONG_PHASE - 1]) / (sampled[LONG_PHASE] - sampled[LONG_PHASE - 1])
 
-    start, end = p2_rise[LONG_PHASE], p2_fall[LONG_PHASE]
-    final = sample_at(t, adc, end - 2e-9)
-    window = (t >= start) & (t <= end - 2e-9)
+    # the final value is read just before sadc opens on p2e
+    start, end = p2_rise[LONG_PHASE], p2e_fall[LONG_PHASE] - 2e-9
+    final = sample_at(t, adc, end)
+    window = (t >= start) & (t <= end)
     error = settling_error_pct(t, adc, start + SETTLED_AT, final, final)
     stretch = settling_error_pct(t, adc, start + STRETCH_AT, final, final)
     settle = settling_time(t[window], adc[window], t[window][0], final, BAND_PCT, final) + t[window][0] - start

@@ -22,20 +22,25 @@ rinn svinn vinn 1k
 vu1 u1 0 pulse(1 0 244n 1n 1n 255n 500n)
 vu1e u1e 0 pulse(1 0 241n 1n 1n 258n 500n)
 vu2 u2 0 pulse(0 1 250n 1n 1n 243n 500n)
+vu2e u2e 0 pulse(0 1 250n 1n 1n 240n 500n)
 bp1 sp1 0 v=v(vsupply)*v(u1)
 bp1b sp1b 0 v=v(vsupply)*(1-v(u1))
 bp1e sp1e 0 v=v(vsupply)*v(u1e)
 bp1eb sp1eb 0 v=v(vsupply)*(1-v(u1e))
 bp2 sp2 0 v=v(vsupply)*v(u2)
 bp2b sp2b 0 v=v(vsupply)*(1-v(u2))
+bp2e sp2e 0 v=v(vsupply)*v(u2e)
+bp2eb sp2eb 0 v=v(vsupply)*(1-v(u2e))
 rp1 sp1 p1 100
 rp1b sp1b p1b 100
 rp1e sp1e p1e 100
 rp1eb sp1eb p1eb 100
 rp2 sp2 p2 100
 rp2b sp2b p2b 100
+rp2e sp2e p2e 100
+rp2eb sp2eb p2eb 100
 
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b stage
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 

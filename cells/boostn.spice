@@ -1,4 +1,4 @@
-.subckt boostn vdd vss fnp fnn gcnp gcnn vbcn ibn
+.subckt boostn vdd vss fnp fnn gcnp gcnn senp senn vbcn ibn
 
 * bias
 * 10 uA diode, the pmos mirror reference; veff 0.22 V for matching, the most the 0.5 V source headroom allows
@@ -47,15 +47,22 @@ xmp11 srcn cmfb vdd vdd sg13_hv_pmos w=2u l=1u ng=2
 * 2.5 uA tails, unit fingers of xmn2 (veff 0.15 V)
 xmn8 cmtailp stack vss vss sg13_hv_nmos w=2u l=1u ng=2
 xmn9 cmtailn stack vss vss sg13_hv_nmos w=2u l=1u ng=2
+* the sense gates are ports, so the level above can open the common-mode loop
 * comparator pairs, 1.25 uA each near weak inversion (gm/Id 15) for cm loop gain; nmos so the tails stay saturated down to a 1.45 V level
-xmn10 cmdump gcnp cmtailp vss sg13_hv_nmos w=2u l=1u ng=1
+xmn10 cmdump senp cmtailp vss sg13_hv_nmos w=2u l=1u ng=1
 xmn11 cmfb vbcn cmtailp vss sg13_hv_nmos w=2u l=1u ng=1
-xmn12 cmdump gcnn cmtailn vss sg13_hv_nmos w=2u l=1u ng=1
+xmn12 cmdump senn cmtailn vss sg13_hv_nmos w=2u l=1u ng=1
 xmn13 cmfb vbcn cmtailn vss sg13_hv_nmos w=2u l=1u ng=1
 * cmfb mirror diode, same finger as xmp10/11
 xmp12 cmfb cmfb vdd vdd sg13_hv_pmos w=2u l=1u ng=2
 * load for the output-side drains; it matches their vds to xmn11/13, which cuts the output level error from 10 mV to 2 mV
 xmp13 cmdump cmdump vdd vdd sg13_hv_pmos w=2u l=1u ng=2
+
+* output compensation
+* 18 fF a side brings the unity-gain frequency inside the main loop to about 90 MHz, midway
+* in the window between the closed loop and a third of the folding pole
+xcop gcnp vss cap_cmim w=3.4u l=3.4u
+xcon gcnn vss cap_cmim w=3.4u l=3.4u
 
 * estimated wire load
 cwp gcnp vss 10f

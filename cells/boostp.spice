@@ -1,4 +1,4 @@
-.subckt boostp vdd vss spp spn gcpp gcpn vbcp ibp
+.subckt boostp vdd vss spp spn gcpp gcpn senp senn vbcp ibp
 
 * bias
 * 10 uA diode, the nmos mirror reference; veff 0.22 V for matching, output side has the headroom
@@ -48,15 +48,22 @@ xmn10 sinkn ibp vss vss sg13_hv_nmos w=6u l=4u ng=3
 * 2.5 uA tails, 2 unit fingers at veff 0.22 V
 xmn11 cmtailp ibp vss vss sg13_hv_nmos w=4u l=4u ng=2
 xmn12 cmtailn ibp vss vss sg13_hv_nmos w=4u l=4u ng=2
+* the sense gates are ports, so the level above can open the common-mode loop
 * comparator pairs, 1.25 uA each near weak inversion (gm/Id 15) for cm loop gain; nmos so the tails stay saturated down to a 1.35 V level
-xmn13 cmdump gcpp cmtailp vss sg13_hv_nmos w=2u l=1u ng=1
+xmn13 cmdump senp cmtailp vss sg13_hv_nmos w=2u l=1u ng=1
 xmn14 cmfb vbcp cmtailp vss sg13_hv_nmos w=2u l=1u ng=1
-xmn15 cmdump gcpn cmtailn vss sg13_hv_nmos w=2u l=1u ng=1
+xmn15 cmdump senn cmtailn vss sg13_hv_nmos w=2u l=1u ng=1
 xmn16 cmfb vbcp cmtailn vss sg13_hv_nmos w=2u l=1u ng=1
 * cmfb mirror diode, same finger as xmp5/6
 xmp9 cmfb cmfb vdd vdd sg13_hv_pmos w=2u l=1u ng=2
 * load for the output-side drains, matches their vds to xmn14/16 to hold the output level error near 2 mV
 xmp10 cmdump cmdump vdd vdd sg13_hv_pmos w=2u l=1u ng=2
+
+* output compensation
+* 31 fF a side brings the unity-gain frequency inside the main loop to about 90 MHz, midway
+* in the window between the closed loop and a third of the folding pole
+xcop gcpp vss cap_cmim w=4.55u l=4.55u
+xcon gcpn vss cap_cmim w=4.55u l=4.55u
 
 * estimated wire load
 cwp gcpp vss 10f

@@ -1,4 +1,4 @@
-.subckt sampler vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b
+.subckt sampler vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 
 * sampling capacitors, p side
 xcsp1 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit, four units make cs = 4*cf
@@ -47,17 +47,19 @@ xmbn bp p2 bn vss sg13_hv_nmos w=10u l=0.45u ng=2 $ under 620 ohm at ss 3.0 V -4
 xmbp bp p2b bn vdd sg13_hv_pmos w=10u l=0.4u ng=2 $ covers the upper input range where the nmos fades
 
 * sadc, output to adc sampling capacitor
-xmanp outp p2 adcp vss sg13_hv_nmos w=4u l=0.45u ng=2 $ with the 8u pmos: 1.26 kohm worst at ss 3.0 V -40 C (1.46 kohm at 85 C) over 1.0-2.0 V, 1.5 ns with the adc cap, small for low injection
-xmapp outp p2b adcp vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ carries the top of the output swing where the nmos is off
-xmann outn p2 adcn vss sg13_hv_nmos w=4u l=0.45u ng=2 $ as xmanp
-xmapn outn p2b adcn vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ as xmapp
+* sadc opens on p2e, 3 ns ahead of p2, because the kick of sxy and sbb opening would otherwise
+* reach the adc capacitor through the output (-73 dBc of third harmonic at tt)
+xmanp outp p2e adcp vss sg13_hv_nmos w=4u l=0.45u ng=2 $ with the 8u pmos: 1.26 kohm worst at ss 3.0 V -40 C (1.46 kohm at 85 C) over 1.0-2.0 V, 1.5 ns with the adc cap, small for low injection
+xmapp outp p2eb adcp vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ carries the top of the output swing where the nmos is off
+xmann outn p2e adcn vss sg13_hv_nmos w=4u l=0.45u ng=2 $ as xmanp
+xmapn outn p2eb adcn vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ as xmapp
 
 * sadc dummies
 * Half-size dummies on the adc side take back most of the charge that sadc dumps when it opens. That charge follows the output level and otherwise shows up as gain error and third-order distortion in the adc samples.
-xmdnp adcp p2b adcp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ half of xmanp, the split is close to 50/50 with 1 ns clock edges
-xmdpp adcp p2 adcp vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ half of xmapp
-xmdnn adcn p2b adcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as xmdnp
-xmdpn adcn p2 adcn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmdpp
+xmdnp adcp p2eb adcp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ half of xmanp, the split is close to 50/50 with 1 ns clock edges
+xmdpp adcp p2e adcp vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ half of xmapp
+xmdnn adcn p2eb adcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as xmdnp
+xmdpn adcn p2e adcn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmdpp
 
 * estimated wire loads
 cwbp bp vss 5f $ estimated wire load

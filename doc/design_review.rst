@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it
+(headroom, range, stability and start-up at the worst corner, with real loads, and the CPU time
+of the longest run). The table keeps each fault that could be shown, the fix taken and the
+bench or run that covers it. Cases 12 and 13 came from a second reading of the plan against the
+specification.
+
+Where a cover names a bench, it is a bench of ``signoff/notaboost.toml`` and is judged at every
+corner of that configuration unless its row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - AC, loop and noise benches that hold the summing nodes and vctl at fixed DC values
+       leave the loops open at DC. A 140 uV error on yp - yn times 1e5 rails the outputs, so
+       every margin, noise figure and gain would be taken at a railed point.
+     - high
+     - Capacitive-only nodes get the circuit's own DC law. A 1 GH inductor lies across each
+       Cf, and vctl is tied through 1 GH to the output common mode plus vbcm - vcm. Every
+       loop bench and the noise bench compare their operating point with the outputs of their
+       own clocked transient and fail beyond 10 mV. The DC gain is read from a DC sweep under
+       the same law, which fails if the outputs leave their set level by 10 mV or the common
+       mode leaves vcm by 50 mV.
+     - loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm and noise (``opcheck_mv``),
+       dcgain (``placement_mv``, ``cm_shift_mv``)
+   * - 2
+     - At 85 C with bcs capacitors the noise reaches 84 to 88 uV against 85 uV once the Cf
+       reset noise, the p1 noise held on Cin and a realistic gamma NF are counted.
+     - high
+     - Sinks and top sources at 0.4 V effective voltage, a permanent Cx of 0.5 pF a side, and
+       the ff_hot corner (85 C, 3.0 V, bcs) in the configuration.
+     - noise at ff_hot
+   * - 3
+     - A noise bench with only the p2 .noise and kT/Cs passes the case of 2 while the estimate
+       fails.
+     - medium
+     - The noise bench sums four terms: kT/C of Cs and of Cf (divided by the gain) at the
+       corner's temperature and measured capacitance, the p2 .noise held on the ADC capacitor,
+       and the p1 .noise at the ota inputs scaled by Cin/Cs. Cin is the measured input
+       capacitance of the ota; the switch parasitics on yp are not yet counted in it.
+     - noise (``cs_uv``, ``cf_uv``, ``p2_uv``, ``p1_uv``)
+   * - 4
+     - At ss_hot the saturation voltage of sinks and top sources grows by 1.16 times, so with
+       the folding nodes at 0.45 V and spp at VDD - 0.4 V they reach triode and the gain falls
+       about 10 dB.
+     - high
+     - vcm at 1.5 V, folding nodes near 0.6 V and spp near VDD - 0.6 V, both set by replicas in
+       the bias generator (the weak cascode-gate diodes).
+     - dcgain at ss_hot and ff_hot
+   * - 5
+     - A sampling-phase loop opened at Sres leaves Cf across the cut, so most of the feedback
+       bypasses the probe.
+     - medium
+     - Both main loops are opened between the summing nodes and the ota input pins.
+     - loop_amp, loop_samp
+   * - 6
+     - Sample 20 against sample 40 of the same run reads 0 % when the stage is stuck.
+     - medium
+     - The startup bench first requires sample 40 to show a working stage (gain 3.98 to 4.02
+       from samples 39 and 40, output common mode within 50 mV of vcm) and otherwise reports
+       sample 20 against four times its input.
+     - startup (``working``, ``gain_late``, ``cm_error_late_mv``); a planted stuck-booster
+       case is not built yet and is listed in signoff/pending
+   * - 7
+     - The slewing budget ignored the ADC capacitor starting at the opposite full scale.
+     - medium
+     - The settle bench alternates full-scale inputs, so each amplification phase starts with
+       the ADC capacitor at the opposite value.
+     - settle; the model's share is listed in signoff/pending
+   * - 8
+     - A THD record that starts before the SC CMFB has settled drifts in common mode.
+     - medium
+     - The thd bench warms up for 20 periods and fails if the output common mode held on the
+       ADC capacitors moves by more than 10 mV over the record.
+     - thd (``cm_drift_mv``)
+   * - 9
+     - vcm present before VDD forward-biases the p+ diffusions of the switches at vcm.
+     - medium
+     - The startup bench ramps vcm, the input and iref with VDD, and the clocks' high level
+       follows VDD. The datasheet must state that VDD comes up first.
+     - startup
+   * - 10
+     - A booster window up to 150 MHz breaks its own bound at ss_hot.
+     - low
+     - Window 60 to 130 MHz, booster margins measured with the main loop in p2 and in p1.
+     - loop_boostn, loop_boostp (``fc_p1_mhz``, ``fc_p2_mhz``, worst margin of both phases)
+   * - 11
+     - Cin was budgeted at 0.3 pF.
+     - low
+     - Cin budgeted at 0.45 pF with the input pair at L = 0.5 um. The noise bench prints the
+       measured ota input capacitance (``cin_pf``).
+     - settle and loop_amp at ss_hot
+   * - 12
+     - Settling is never judged on the extracted core. Drawn wires that double the capacitance
+       on gcnp and gcnn halve the booster bandwidth towards the closed loop, and its doublet
+       slows settling while every row still passes, since extraction cannot change DC gain.
+     - high
+     - Once the core is drawn, its configuration of kind analog gets a settle bench of its
+       own on the extracted core with the schematic bias and sampler, held to 0.025 % at
+       200 ns at all five corners.
+     - not built yet: listed as ``core-settle`` in signoff/pending
+   * - 13
+     - Gain and THD read from the output while Sadc is closed do not see the charge that Sadc
+       injects into the ADC capacitor when it opens, which is what the converter samples.
+     - medium
+     - settle.gain and every THD sample are read from adcp - adcn 10 ns after p2 falls, once
+       Sadc is fully open and before the next p2. The settling error at 200 ns is still read
+       while Sadc is closed, against the final value of the long phase.
+     - settle, thd
