@@ -13,11 +13,11 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias vdd 0 iref vbn vbp vbcn vbcp ibn ibp bias
-xota vdd 0 inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbp vbp vbn vctl ota
+xbias vdd 0 iref vbp vbcn vbcp vbcm ibn ibp bias
+xota vdd 0 inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbp vbp vbcm vctl ota
 xboostn vdd 0 fnp fnn gcnp gcnn gcnp gcnn vbcn ibn boostn
 xboostp vdd 0 spp spn gcpp gcpn gcpp gcpn vbcp ibp boostp
-xcmfb vdd 0 outp outn vcm vbn vctl p1 p1b p2 p2b cmfb
+xcmfb vdd 0 outp outn vcm vbcm vctl p1 p1b p2 p2b cmfb
 
 * dc law: the outputs follow vset through unity feedback, and vctl sits at its refresh level against vcm
 * vset only rises, and direction = -1 takes the outputs negative
@@ -27,7 +27,7 @@ evodp outp fbp vset 0 {direction/2}
 evodn fbn outn vset 0 {direction/2}
 rfbp fbp inn 1
 rfbn fbn inp 1
-ecm vctl 0 vol='(v(outp)+v(outn))/2+v(vbn)-v(vcm)'
+ecm vctl 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
 
 * the gain is read from the dc transfer curve as dvout/dvin, which needs
 * node voltages far below a microvolt

@@ -35,12 +35,12 @@ rp2e sp2e p2e 100
 rp2eb sp2eb p2eb 100
 
 xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ outp outn vbn yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb open_stage
++ outp outn vbcm yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb open_stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
 * dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm
 lcfp yap outp 1e9
 lcfn yan outn 1e9
-ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbn)-v(vcm)'
+ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
 lcm cmlaw vca 1e9

@@ -3,11 +3,11 @@
 * a bench joins each pair with a 0 V source or a probe
 
 .subckt open_stage vdd vss vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ outp outn vbn yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb
-xbias vdd vss iref vbn vbp vbcn vbcp ibn ibp bias
-xota vdd vss ybn ybp outp outn gnbp gnbn fnp fnn gpbp gpbn spp spn vbp vbp vbn vcb ota
++ outp outn vbcm yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb
+xbias vdd vss iref vbp vbcn vbcp vbcm ibn ibp bias
+xota vdd vss ybn ybp outp outn gnbp gnbn fnp fnn gpbp gpbn spp spn vbp vbp vbcm vcb ota
 xboostn vdd vss fnp fnn gnap gnan gnbp gnbn vbcn ibn boostn
 xboostp vdd vss spp spn gpap gpan gpbp gpbn vbcp ibp boostp
-xcmfb vdd vss outp outn vcm vbn vca p1 p1b p2 p2b cmfb
+xcmfb vdd vss outp outn vcm vbcm vca p1 p1b p2 p2b cmfb
 xsampler vdd vss vinp vinn yap yan outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb sampler
 .ends open_stage

@@ -3,7 +3,7 @@
 * yp carries the feedback from outp, so it drives the inverting input inn
 
 .subckt stage vdd vss vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
-xbias vdd vss iref vbn vbp vbcn vbcp ibn ibp bias
-xcore vdd vss yn yp outp outn vcm vbn vbp vbcn vbcp ibn ibp p1 p1b p2 p2b core
+xbias vdd vss iref vbp vbcn vbcp vbcm ibn ibp bias
+xcore vdd vss yn yp outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b core
 xsampler vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb sampler
 .ends stage

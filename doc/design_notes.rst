@@ -5,18 +5,24 @@ Each failure met while the first cut was brought up at the typical corner is kep
 cause and its fix. Figures come from ``signoff sim signoff/notaboost.toml BENCH --corner tt`` on
 the schematic, unless a note names another run.
 
-Bias currents 15 % low
-----------------------
+Bias currents and output common mode
+------------------------------------
 
 The first bias generator copied 10 uA into replicas 0.9 um wide, against sink fingers of 6 um.
 An operating point of the ota with the bias generator at tt showed 106 uA in each fixed half sink
-instead of 135 uA, and the vbp reference sink (1.8 um by 2 um) copied only 8.7 uA, so the tail
-and top sources were 15 % low as well. Both are width and length effects of the small devices.
-The nmos reference and every nmos copy of it are now 0.72 um by 1 um, sized by simulation so that
-the fixed half sinks carry 137 uA at tt. The vbp reference sink stays without a cascode, so the
-bias cannot rest with every branch off, and it copies 11 uA because of its larger drain voltage.
-The rest of the imbalance is taken by the cmfb, whose steered halves need vctl about 30 mV above
-vbn. The output common mode therefore sits about 30 mV above vcm (dcgain ``cm_shift_mv`` 29.9).
+instead of 135 uA, and the tail and top sources were 15 % low as well. The small replicas were
+resized by simulation (0.72 um by 1 um) until the currents were right at tt, but the cmfb still
+had to hold its steered sinks 30 mV above the fixed ones at tt and 71 mV at ss_cold. Since the
+switched-capacitor cmfb sets vctl equal to vbcm plus the output common-mode error, the outputs
+sat that far above vcm, and the dcgain bench at ss_cold failed its 50 mV window. The cause is
+that the narrow replicas change their current per width against the 6 um fingers of the ota by
+about 20 % between corners.
+
+The sinks' fixed halves and the cmfb's refresh level now come from vbcm, a replica of a quarter
+of one folded branch built from whole fingers: one tail finger and one top-source finger feed
+one sink finger through cascodes at the ota's densities. Its gate level is the one at which the
+sinks take exactly what the pmos side gives. The output common mode then sits 0.2 mV above vcm
+at ss_cold (dcgain ``cm_shift_mv``), against 71 mV before. The replica costs 73 uA.
 
 Booster common-mode loop out of reach
 -------------------------------------
