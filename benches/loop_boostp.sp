@@ -14,7 +14,7 @@ vwcmp vcb vca 0
 
 .control
 save outp outn vca gpbp gpbn vprp#branch vprn#branch
-tran 0.5n 5000n 0 1n
+tran 0.2n 5000n 0 0.2n
 meas tran tran_outp_p2 find v(outp) at=4743n
 set tran_outp_p2 = "$&tran_outp_p2"
 meas tran tran_outn_p2 find v(outn) at=4743n
@@ -40,7 +40,7 @@ let op_vctl = v(vca)
 echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p2.dat v(gpbp) v(gpbn)
@@ -48,7 +48,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_dm_p2.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -56,7 +56,7 @@ alter @vprn[acmag] = 1
 alter @iprn[acmag] = 0
 alter @vprn[acphase] = 0
 alter @iprn[acphase] = 0
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_cm_p2.dat v(gpbp) v(gpbn)
@@ -64,7 +64,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_cm_p2.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -82,7 +82,7 @@ let op_vctl = v(vca)
 echo "p1 vctl $&op_vctl $tran_vctl_p1" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p1.dat v(gpbp) v(gpbn)
@@ -90,7 +90,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_dm_p1.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -98,7 +98,7 @@ alter @vprn[acmag] = 1
 alter @iprn[acmag] = 0
 alter @vprn[acphase] = 0
 alter @iprn[acphase] = 0
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_cm_p1.dat v(gpbp) v(gpbn)
@@ -106,7 +106,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_cm_p1.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0

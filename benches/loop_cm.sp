@@ -13,7 +13,7 @@ vwboostpn gpbn gpan 0
 
 .control
 save outp outn vca vcb vprp#branch
-tran 0.5n 5000n 0 1n
+tran 0.2n 5000n 0 0.2n
 meas tran tran_outp_p2 find v(outp) at=4743n
 set tran_outp_p2 = "$&tran_outp_p2"
 meas tran tran_outn_p2 find v(outn) at=4743n
@@ -37,13 +37,13 @@ let op_outn = v(outn)
 echo "p2 outn $&op_outn $tran_outn_p2" >> opcheck.txt
 let op_vctl = v(vca)
 echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_single_p2.dat v(vcb)
 alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_single_p2.dat i(vprp)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -57,13 +57,13 @@ let op_outn = v(outn)
 echo "p1 outn $&op_outn $tran_outn_p1" >> opcheck.txt
 let op_vctl = v(vca)
 echo "p1 vctl $&op_vctl $tran_vctl_p1" >> opcheck.txt
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_single_p1.dat v(vcb)
 alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_single_p1.dat i(vprp)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0

@@ -2,7 +2,8 @@
 .include open_stage.spice
 .param vicm=1.5 hold1=0
 
-* the bottom plates float in p2 with only junction leakage on them, so every node gets 1 Tohm to ground
+* the bottom plates float in p2 with only junction leakage on them, and without a shunt the
+* sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead
 .option method=gear rshunt=1e12
 
 vsup vsupply 0 {vdd}
@@ -39,8 +40,13 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
-* dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm
-lcfp yap outp 1e9
-lcfn yan outn 1e9
+* dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm;
+* 1 kH holds them against the switches' leakage at dc, is open against Cf above 10 kHz, far below
+* every loop crossover, and keeps the clocked transient solvable, which 1 GH did not
+* the outputs and summing nodes are seeded at vcm, because a cold operating point can settle on
+* a state with the outputs 200 mV low in the sampling phase
+.nodeset v(outp)=1.5 v(outn)=1.5 v(yap)=1.5 v(yan)=1.5 v(ybp)=1.5 v(ybn)=1.5
+lcfp yap outp 1k
+lcfn yan outn 1k
 ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
-lcm cmlaw vca 1e9
+lcm cmlaw vca 1k

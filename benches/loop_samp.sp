@@ -14,7 +14,7 @@ vwcmp vcb vca 0
 
 .control
 save outp outn vca ybp ybn vprp#branch vprn#branch
-tran 0.5n 5000n 0 1n
+tran 0.2n 5000n 0 0.2n
 meas tran tran_outp_p1 find v(outp) at=4993n
 set tran_outp_p1 = "$&tran_outp_p1"
 meas tran tran_outn_p1 find v(outn) at=4993n
@@ -34,7 +34,7 @@ let op_vctl = v(vca)
 echo "p1 vctl $&op_vctl $tran_vctl_p1" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p1.dat v(ybp) v(ybn)
@@ -42,7 +42,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 100k 10g
 wrdata iinj_dm_p1.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0

@@ -44,7 +44,7 @@ def control(cut, modes, phases):
     bp, _, bn, _ = CUTS[cut]
     sides = ["p", "n"] if bn else ["p"]
     saved = ["outp", "outn", "vca", bp, *([bn] if bn else []), *(f"vpr{side}#branch" for side in sides)]
-    text = [".control", "save " + " ".join(saved), "tran 0.5n 5000n 0 1n"]
+    text = [".control", "save " + " ".join(saved), "tran 0.2n 5000n 0 0.2n"]
     for phase, _ in phases:
         at = PHASE_END_NS[phase]
         for node, vector in (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)")):
@@ -60,11 +60,11 @@ def control(cut, modes, phases):
                 text += ["alter @vprn[acphase] = 0", "alter @iprn[acphase] = 0"]
             elif bn:
                 text += ["alter @vprn[acphase] = 180", "alter @iprn[acphase] = 180"]
-            text += ["ac dec 20 1k 10g", "set wr_singlescale", "set wr_vecnames",
+            text += ["ac dec 20 100k 10g", "set wr_singlescale", "set wr_vecnames",
                      f"wrdata vinj_{mode}_{phase}.dat " + " ".join(f"v({node})" for node in ([bp, bn] if bn else [bp]))]
             for side in sides:
                 text += [f"alter @vpr{side}[acmag] = 0", f"alter @ipr{side}[acmag] = 1"]
-            text += ["ac dec 20 1k 10g",
+            text += ["ac dec 20 100k 10g",
                      f"wrdata iinj_{mode}_{phase}.dat " + " ".join(f"i(vpr{side})" for side in sides)]
             for side in sides:
                 text += [f"alter @vpr{side}[acmag] = 1", f"alter @ipr{side}[acmag] = 0"]

@@ -21,7 +21,7 @@ rnref nref 0 1k
 
 .control
 save outp outn vca
-tran 0.5n 5000n 0 1n
+tran 0.2n 5000n 0 0.2n
 meas tran tran_outp find v(outp) at=4743n
 set tran_outp = "$&tran_outp"
 meas tran tran_outn find v(outn) at=4743n

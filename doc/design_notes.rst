@@ -75,9 +75,19 @@ Loop bench start-up
 
 The loop benches hold one phase at DC and run the clocks in their own transient. With p1 first
 in the transient but p2 held at DC, every clock stepped at t = 0 and the transient stopped with
-a time step too small. The transient now starts in p2, where the DC values put it. The bottom
-plates float in p2 with only junction leakage on them, which made the operating points fall
-back on ngspice's transient method, so the loop benches give every node 1 Tohm to ground.
+a time step too small, so the transient now starts in p2, where the DC values put it.
+
+The plan's 1 GH inductors of the dc law then still stopped the transients at clock edges at
+several corners, because their companion conductance fell far below every other one in the
+matrix. A 1 Gohm resistor in their place ran, but the leakage of the off switches, near a
+nanoampere, outweighed it and moved vctl by 170 mV. The law now uses 1 kH, which holds the
+nodes at DC, is open against Cf above 10 kHz, two decades below the lowest point of the loop
+sweeps (100 kHz), and leaves the transient solvable with a 0.2 ns step limit.
+
+Without a shunt on every node (1 Tohm), the sampling-phase operating point failed gmin stepping
+and fell back on ngspice's transient method, which takes the sources' values at t = 0 and so
+held p2 instead of p1. The outputs came out 170 mV low, and the bench's operating-point check
+caught it. The loop benches keep the shunt.
 
 Noise analysis aborted
 ----------------------
