@@ -24,6 +24,7 @@ set tran_vctl_p2 = "$&tran_vctl_p2"
 echo "phase node op tran" > opcheck.txt
 
 alterparam hold1 = 0
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -34,7 +35,7 @@ let op_vctl = v(vca)
 echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p2.dat v(ybp) v(ybn)
@@ -42,7 +43,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_dm_p2.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0

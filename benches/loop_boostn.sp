@@ -30,6 +30,7 @@ set tran_vctl_p1 = "$&tran_vctl_p1"
 echo "phase node op tran" > opcheck.txt
 
 alterparam hold1 = 0
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -40,7 +41,7 @@ let op_vctl = v(vca)
 echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p2.dat v(gnbp) v(gnbn)
@@ -48,7 +49,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_dm_p2.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -56,7 +57,7 @@ alter @vprn[acmag] = 1
 alter @iprn[acmag] = 0
 alter @vprn[acphase] = 0
 alter @iprn[acphase] = 0
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_cm_p2.dat v(gnbp) v(gnbn)
@@ -64,7 +65,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_cm_p2.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -72,6 +73,7 @@ alter @vprn[acmag] = 1
 alter @iprn[acmag] = 0
 
 alterparam hold1 = 1
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -82,7 +84,7 @@ let op_vctl = v(vca)
 echo "p1 vctl $&op_vctl $tran_vctl_p1" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p1.dat v(gnbp) v(gnbn)
@@ -90,7 +92,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_dm_p1.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
@@ -98,7 +100,7 @@ alter @vprn[acmag] = 1
 alter @iprn[acmag] = 0
 alter @vprn[acphase] = 0
 alter @iprn[acphase] = 0
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_cm_p1.dat v(gnbp) v(gnbn)
@@ -106,7 +108,7 @@ alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
 alter @vprn[acmag] = 0
 alter @iprn[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_cm_p1.dat i(vprp) i(vprn)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0

@@ -29,6 +29,7 @@ set tran_vctl_p1 = "$&tran_vctl_p1"
 echo "phase node op tran" > opcheck.txt
 
 alterparam hold1 = 0
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -37,18 +38,19 @@ let op_outn = v(outn)
 echo "p2 outn $&op_outn $tran_outn_p2" >> opcheck.txt
 let op_vctl = v(vca)
 echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_single_p2.dat v(vcb)
 alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_single_p2.dat i(vprp)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0
 
 alterparam hold1 = 1
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -57,13 +59,13 @@ let op_outn = v(outn)
 echo "p1 outn $&op_outn $tran_outn_p1" >> opcheck.txt
 let op_vctl = v(vca)
 echo "p1 vctl $&op_vctl $tran_vctl_p1" >> opcheck.txt
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_single_p1.dat v(vcb)
 alter @vprp[acmag] = 0
 alter @iprp[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 1k 10g
 wrdata iinj_single_p1.dat i(vprp)
 alter @vprp[acmag] = 1
 alter @iprp[acmag] = 0

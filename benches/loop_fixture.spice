@@ -1,6 +1,6 @@
 * shared test fixture of the loop benches: the stage opened at every loop, its sources and its dc law
 .include open_stage.spice
-.param vicm=1.5 hold1=0
+.param vicm=1.5 hold1=0 lawl=1k
 
 * the bottom plates float in p2 with only junction leakage on them, and without a shunt the
 * sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead
@@ -41,12 +41,12 @@ xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
 * dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm;
-* 1 kH holds them against the switches' leakage at dc, is open against Cf above 10 kHz, far below
-* every loop crossover, and keeps the clocked transient solvable, which 1 GH did not
+* the inductors are 1 kH in the clocked transient, which 1 GH would stop at clock edges, and
+* 1 GH in every operating point and small-signal run, where 1 kH would resonate with Cf at 5 kHz
 * the outputs and summing nodes are seeded at vcm, because a cold operating point can settle on
 * a state with the outputs 200 mV low in the sampling phase
 .nodeset v(outp)=1.5 v(outn)=1.5 v(yap)=1.5 v(yan)=1.5 v(ybp)=1.5 v(ybn)=1.5
-lcfp yap outp 1k
-lcfn yan outn 1k
+lcfp yap outp {lawl}
+lcfn yan outn {lawl}
 ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
-lcm cmlaw vca 1k
+lcm cmlaw vca {lawl}

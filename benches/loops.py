@@ -52,7 +52,7 @@ def control(cut, modes, phases):
             text += [f"meas tran {name} find {vector} at={at}n", f'set {name} = "$&{name}"']
     text.append('echo "phase node op tran" > opcheck.txt')
     for phase, hold in phases:
-        text += ["", f"alterparam hold1 = {hold}", "reset", "op"]
+        text += ["", f"alterparam hold1 = {hold}", "alterparam lawl = 1e9", "reset", "op"]
         for node, vector in (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)")):
             text += [f"let op_{node} = {vector}", f'echo "{phase} {node} $&op_{node} $tran_{node}_{phase}" >> opcheck.txt']
         for mode in modes:
@@ -60,11 +60,11 @@ def control(cut, modes, phases):
                 text += ["alter @vprn[acphase] = 0", "alter @iprn[acphase] = 0"]
             elif bn:
                 text += ["alter @vprn[acphase] = 180", "alter @iprn[acphase] = 180"]
-            text += ["ac dec 20 100k 10g", "set wr_singlescale", "set wr_vecnames",
+            text += ["ac dec 20 1k 10g", "set wr_singlescale", "set wr_vecnames",
                      f"wrdata vinj_{mode}_{phase}.dat " + " ".join(f"v({node})" for node in ([bp, bn] if bn else [bp]))]
             for side in sides:
                 text += [f"alter @vpr{side}[acmag] = 0", f"alter @ipr{side}[acmag] = 1"]
-            text += ["ac dec 20 100k 10g",
+            text += ["ac dec 20 1k 10g",
                      f"wrdata iinj_{mode}_{phase}.dat " + " ".join(f"i(vpr{side})" for side in sides)]
             for side in sides:
                 text += [f"alter @vpr{side}[acmag] = 1", f"alter @ipr{side}[acmag] = 0"]

@@ -34,6 +34,7 @@ echo "phase node op tran" > opcheck.txt
 
 * amplification phase: noise held on the adc capacitors
 alterparam hold1 = 0
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -49,6 +50,7 @@ set vout2v = "$&vout2"
 
 * sampling phase: noise at the ota inputs, frozen on cin when sres opens
 alterparam hold1 = 1
+alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)

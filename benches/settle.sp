@@ -1,7 +1,9 @@
 notaboost settle: alternating full-scale steps, then one long amplification phase
 .include ../cells/stage.spice
 .param vicm=1.5 vfs=0.25
-.option method=gear
+* the adc capacitors and the cmfb refresh plates float in one phase or the other, so every node
+* gets 1 Tohm to ground for the operating point
+.option method=gear rshunt=1e12
 
 * supply, reference and common mode
 vsup vsupply 0 {vdd}

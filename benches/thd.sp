@@ -1,7 +1,9 @@
 notaboost thd: 2 Vpp differential coherent tone, 7 cycles in 64 samples after 20 periods of warm-up
 .include ../cells/stage.spice
 .param vicm=1.5 vfs=0.25 ftone={7*2e6/64}
-.option method=gear
+* the adc capacitors and the cmfb refresh plates float in one phase or the other, so every node
+* gets 1 Tohm to ground for the operating point
+.option method=gear rshunt=1e12
 
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1

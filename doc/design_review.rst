@@ -24,8 +24,9 @@ corner of that configuration unless its row names fewer.
        leave the loops open at DC. A 140 uV error on yp - yn times 1e5 rails the outputs, so
        every margin, noise figure and gain would be taken at a railed point.
      - high
-     - Capacitive-only nodes get the circuit's own DC law. A 1 GH inductor lies across each
-       Cf, and vctl is tied through 1 GH to the output common mode plus vbcm - vcm. Every
+     - Capacitive-only nodes get the circuit's own DC law. An inductor lies across each Cf,
+       and vctl is tied through one to the output common mode plus vbcm - vcm. The inductors
+       are 1 kH rather than 1 GH, for the reasons in the design notes. Every
        loop bench and the noise bench compare their operating point with the outputs of their
        own clocked transient and fail beyond 10 mV. The DC gain is read from a DC sweep under
        the same law, which fails if the outputs leave their set level by 10 mV or the common
