@@ -27,7 +27,26 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 
 ## Results
 
-RESULTS
+Figures at the typical corner (tt, 3.3 V, 27 C) on the schematic, from one
+`signoff sim signoff/notaboost.toml BENCH --corner tt` run of each bench at commit f7634a7.
+Nothing is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Figure | Limit |
+|---|---|---|
+| closed-loop gain | 3.9999 | 3.98 to 4.02 |
+| settling error at 200 ns | 0.00004 % | at most 0.025 % |
+| settling time to 0.025 % | 101 ns | |
+| supply current, with iref | 0.771 mA | at most 1.2 mA |
+| open-loop DC gain, worst of -1, 0, +1 V | 122.3 dB | at least 86 dB |
+| phase margin, amplification / sampling | 97.9 / 77.4 deg | at least 60 / 50 deg |
+| phase margin, boostn / boostp | 80.8 / 81.0 deg | at least 55 deg |
+| common-mode margin, cmfb / boostn / boostp | 86.9 / 65.5 / 71.8 deg | at least 45 deg |
+| THD, 2 Vpp differential | -92.1 dBc | at most -70 dBc |
+| input-referred noise, estimate from .noise and kT/C | 78.0 uV | at most 85 uV |
+| start-up error, sample 20 | 0.0000 % | at most 0.025 % |
+
+The rows that are not met at every corner, and the parts not built yet, are listed in
+signoff/pending.
 
 ## Pins
 
