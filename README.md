@@ -27,26 +27,36 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 
 ## Results
 
-Figures at the typical corner (tt, 3.3 V, 27 C) on the schematic, from one
-`signoff sim signoff/notaboost.toml BENCH --corner tt` run of each bench at commit f7634a7.
-Nothing is drawn yet, so no figure comes from an extracted layout.
+The table is the spec/table.md of the `signoff run signoff/notaboost.toml` that `.ci/run` made
+on a clean clone of commit 87483f9, over the five corners and the mismatch samples. Every figure
+comes from the schematic, since nothing is drawn yet. The verdict of that run was SIGNOFF OPEN:
+the noise at ff_hot and the two model rows are open, and are listed in signoff/pending with the
+parts not built yet.
 
-| Row | Figure | Limit |
-|---|---|---|
-| closed-loop gain | 3.9999 | 3.98 to 4.02 |
-| settling error at 200 ns | 0.00004 % | at most 0.025 % |
-| settling time to 0.025 % | 101 ns | |
-| supply current, with iref | 0.771 mA | at most 1.2 mA |
-| open-loop DC gain, worst of -1, 0, +1 V | 122.3 dB | at least 86 dB |
-| phase margin, amplification / sampling | 97.9 / 77.4 deg | at least 60 / 50 deg |
-| phase margin, boostn / boostp | 80.8 / 81.0 deg | at least 55 deg |
-| common-mode margin, cmfb / boostn / boostp | 86.9 / 65.5 / 71.8 deg | at least 45 deg |
-| THD, 2 Vpp differential | -92.1 dBc | at most -70 dBc |
-| input-referred noise, estimate from .noise and kT/C | 78.0 uV | at most 85 uV |
-| start-up error, sample 20 | 0.0000 % | at most 0.025 % |
-
-The rows that are not met at every corner, and the parts not built yet, are listed in
-signoff/pending.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9999 |  | tt | 3.9999 | 3.9999 | met on the schematic |
+| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9995 |  | ff_hot | 3.9995 | 4 | met on the schematic |
+| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 4.002 |  | tt sample 8 | 3.9989 | 4.002 | met on the schematic |
+| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000545 | % | ss_hot | 1e-05 | 0.000545 | met on the schematic |
+| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.017066 | % | ss_hot | 7.2e-05 | 0.017066 | missed on the schematic (stretch) |
+| supply current including the reference | at most 1.2 | 0.7711 | mA | tt | 0.7711 | 0.7711 | met on the schematic |
+| untrimmed differential output offset, one sigma | no limit | 14.845 | mV | tt, sigma of 8 samples | 14.845 | 14.845 | measured on the schematic (stretch) |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 116.2 | dB | ss_hot | 116.2 | 122.31 | met on the schematic |
+| main loop phase margin, amplification phase | at least 60 | 95.04 | deg | ff_cold | 95.04 | 109.44 | met on the schematic |
+| main loop phase margin, sampling-phase reset | at least 50 | 75.55 | deg | ff_hot | 75.55 | 77.41 | met on the schematic |
+| NMOS-cascode booster loop phase margin | at least 55 | 80.27 | deg | ff_cold | 80.27 | 81.24 | met on the schematic |
+| PMOS-cascode booster loop phase margin | at least 55 | 79.3 | deg | ff_cold | 79.3 | 82.08 | met on the schematic |
+| main common-mode loop phase margin, worse of both phases | at least 45 | 86.86 | deg | tt | 86.86 | 87.47 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin | at least 45 | 64.6 | deg | ff_hot | 64.6 | 66.8 | met on the schematic |
+| PMOS-cascode booster common-mode loop phase margin | at least 45 | 70.05 | deg | ff_cold | 70.05 | 74.3 | met on the schematic |
+| error of the 20th sample after a supply ramp | at most 0.025 | 0.0005 | % | ss_cold | 0 | 0.0005 | met on the schematic |
+| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -89.18 | dBc | ff_cold | -109.39 | -89.18 | met on the schematic |
+| THD under mismatch | at most -70 | -86.39 | dBc | tt sample 3 | -91.76 | -86.39 | met on the schematic |
+| THD at the typical corner | at most -80 | -92.13 | dBc | tt | -92.13 | -92.13 | met on the schematic (stretch) |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 89.43 | uV | ff_hot | 65.72 | 89.43 | missed on the schematic |
+| dynamic range on the model, 4096-point spectrum | at least 66 |  | dB |  |  |  | not measured |
+| model settling time to 0.025% against the transistors | at most 10 |  | % |  |  |  | not measured |
 
 ## Pins
 
