@@ -1,4 +1,5 @@
 notaboost loop_amp: main amplifier loop, amplification phase held
+* typed out by loops.py, do not edit
 .include loop_fixture.spice
 
 * tian probe, and the other loops closed

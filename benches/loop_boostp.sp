@@ -1,4 +1,5 @@
 notaboost loop_boostp: pmos-cascode booster loop in both phases
+* typed out by loops.py, do not edit
 .include loop_fixture.spice
 
 * tian probe, and the other loops closed

@@ -1,4 +1,5 @@
 notaboost loop_samp: main amplifier loop, sampling-phase reset held
+* typed out by loops.py, do not edit
 .include loop_fixture.spice
 
 * tian probe, and the other loops closed

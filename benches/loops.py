@@ -73,7 +73,7 @@ def control(cut, modes, phases):
 
 
 def deck(name, title, cut, modes, phases):
-    lines = [f"notaboost {name}: {title}", ".include loop_fixture.spice", "",
+    lines = [f"notaboost {name}: {title}", "* typed out by loops.py, do not edit", ".include loop_fixture.spice", "",
              "* tian probe, and the other loops closed", *probe(cut, modes[0]), *wires(cut), "",
              *control(cut, modes, phases)]
     return "\n".join(lines) + "\n"
