@@ -36,6 +36,14 @@ def operating_point_error(folder, phases):
     return largest
 
 
+def require_operating_point(folder, phases):
+    """Prints the operating-point check and stops the post script where it fails."""
+    error = operating_point_error(folder, phases)
+    print(f"opcheck_mv = {error * 1e3:.3f}")
+    if error > OP_TOLERANCE_V:
+        raise SystemExit(f"operating point differs from the transient by {error * 1e3:.1f} mV")
+
+
 def probe_quantity(table, mode):
     vectors = list(table.values())[1:]
     if mode == "single":
@@ -47,12 +55,10 @@ def probe_quantity(table, mode):
 
 def main(modes, phases):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    error = operating_point_error(folder, phases)
-    print(f"opcheck_mv = {error * 1e3:.3f}")
-    if error > OP_TOLERANCE_V:
-        raise SystemExit(f"operating point differs from the transient by {error * 1e3:.1f} mV")
+    require_operating_point(folder, phases)
 
     for mode in modes:
+        label = "cm_" if mode == "cm" else ""
         margins = []
         for phase in phases:
             voltage = read_wrdata(folder / f"vinj_{mode}_{phase}.dat")
@@ -60,11 +66,10 @@ def main(modes, phases):
             f = list(voltage.values())[0]
             gain = loop_gain_tian(probe_quantity(voltage, mode), probe_quantity(current, mode))
             margin, crossover = phase_margin(f, gain)
-            label = "cm_" if mode == "cm" else ""
             print(f"{label}pm_{phase}_deg = {margin:.2f}")
             print(f"{label}fc_{phase}_mhz = {crossover / 1e6:.2f}")
             margins.append(margin)
-        print(f"{'cm_' if mode == 'cm' else ''}pm_deg = {worst(margins, 'min'):.2f}")
+        print(f"{label}pm_deg = {worst(margins, 'min'):.2f}")
 
 
 if __name__ == "__main__":

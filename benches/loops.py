@@ -20,6 +20,9 @@ BENCHES = {
 # last instant of each held phase in the tenth period of the transient
 PHASE_END_NS = {"p1": 4993, "p2": 4743}
 
+# nodes whose operating point is held against the transient
+CHECKED = (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)"))
+
 
 def probe(cut, mode):
     bp, ap, bn, an = CUTS[cut]
@@ -47,13 +50,13 @@ def control(cut, modes, phases):
     text = [".control", "save " + " ".join(saved), "tran 0.2n 5000n 0 0.2n"]
     for phase, _ in phases:
         at = PHASE_END_NS[phase]
-        for node, vector in (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)")):
+        for node, vector in CHECKED:
             name = f"tran_{node}_{phase}"
             text += [f"meas tran {name} find {vector} at={at}n", f'set {name} = "$&{name}"']
     text.append('echo "phase node op tran" > opcheck.txt')
     for phase, hold in phases:
         text += ["", f"alterparam hold1 = {hold}", "alterparam lawl = 1e9", "reset", "op"]
-        for node, vector in (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)")):
+        for node, vector in CHECKED:
             text += [f"let op_{node} = {vector}", f'echo "{phase} {node} $&op_{node} $tran_{node}_{phase}" >> opcheck.txt']
         for mode in modes:
             if mode == "cm":

@@ -11,7 +11,7 @@ from notaboost import MeasureError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loop_post import OP_TOLERANCE_V, operating_point_error
+from loop_post import require_operating_point
 
 BOLTZMANN = 1.380649e-23
 UNITS_IN_CS = 4
@@ -31,10 +31,7 @@ def terms(kelvin, unit, cin, output_p2, input_p1):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    error = operating_point_error(folder, ["p1", "p2"])
-    print(f"opcheck_mv = {error * 1e3:.3f}")
-    if error > OP_TOLERANCE_V:
-        raise SystemExit(f"operating point differs from the transient by {error * 1e3:.1f} mV")
+    require_operating_point(folder, ["p1", "p2"])
 
     path = folder / "noise.txt"
     if not path.exists():
