@@ -100,9 +100,9 @@ Noise at ff_hot
 ---------------
 
 The noise bench gives 89.4 uV at ff_hot against 85 uV, and 65.7 to 81.6 uV at the other corners
-(one run of the bench at each corner on the schematic). At ff_hot the four terms are 52.3 uV
-(Cs), 26.1 uV (Cf), 66.4 uV (amplification phase) and 13.2 uV (sampling phase). The
-amplification-phase term carries about 25 uV of kT/C of the ADC capacitors through Sadc, and
-the rest is the ota, whose noise factor comes out near 2.6 against the 1.8 of the budget, since
-the sinks (1.5 mS) and top sources (0.75 mS) together have more transconductance than the input
-pair (1.4 mS). No fix has been tried yet. The row stands in signoff/pending.
+(the whole ``signoff run`` of the clean-clone CI run, on the schematic). At ff_hot the four terms
+are 52.3 uV (Cs), 26.1 uV (Cf), 66.4 uV (amplification phase) and 13.2 uV (sampling phase). By
+hand estimate, about 25 uV of the amplification-phase term is the kT/C of the ADC capacitors
+through Sadc, and the rest is the ota, whose noise factor comes out near 2.6 against the 1.8 of
+the budget, since the sinks (about 1.5 mS) and top sources (about 0.75 mS) together have more
+transconductance than the input pair (about 1.4 mS). No fix has been tried yet. The row stands in signoff/pending.
