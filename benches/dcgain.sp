@@ -1,6 +1,7 @@
 notaboost dcgain: open-loop gain of the core at -1, 0 and +1 V differential output
-.include ../cells/bias.spice
-.option method=gear
+* 10 Gohm on every node lets the operating point converge at the cold corners. It loads the
+* outputs as well, so the gain read here is a lower bound, 2 to 6 dB under the unloaded one.
+.option method=gear rshunt=1e10
 
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
@@ -14,39 +15,24 @@ vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
 xbias vdd 0 iref vbp vbcn vbcp vbcm ibn ibp bias
-xota vdd 0 inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbp vbp vbcm vctl ota
-xboostn vdd 0 fnp fnn gcnp gcnn gcnp gcnn vbcn ibn boostn
-xboostp vdd 0 spp spn gcpp gcpn gcpp gcpn vbcp ibp boostp
-xcmfb vdd 0 outp outn vcm vbcm vctl p1 p1b p2 p2b cmfb
+xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl core
 
-* dc law: the outputs follow vset through unity feedback, and vctl sits at its refresh level against vcm
-* vset only rises, and direction = -1 takes the outputs negative
-.param direction=1
+* dc law: each input follows the opposite output, offset by half of vset, so the outputs settle
+* vset apart, and vctl sits at its refresh level against vcm; vset is swept from -1.05 V up,
+* because single operating points near 0 V failed at the cold corners
 vset vset 0 0
-evodp outp fbp vset 0 {direction/2}
-evodn fbn outn vset 0 {direction/2}
-rfbp fbp inn 1
-rfbn fbn inp 1
+elawp inn 0 vol='v(outp) - v(vset)/2'
+elawn inp 0 vol='v(outn) + v(vset)/2'
 ecm vctl 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
 
-* the gain is read from the dc transfer curve as dvout/dvin, which needs
-* node voltages far below a microvolt
-.option reltol=1e-7 vntol=1e-10 abstol=1e-14
-
+* the gain is the slope of the dc transfer curve, output against input
 .control
-dc vset 0 1.05 0.05
+dc vset -1.05 1.05 0.05
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let vcmo = (v(outp) + v(outn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata dcgain_up.dat vout vin vcmo
-alterparam direction = -1
-reset
-dc vset 0 1.05 0.05
-let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
-let vcmo = (v(outp) + v(outn))/2
-wrdata dcgain_down.dat vout vin vcmo
+wrdata dcgain.dat vout vin vcmo
 .endc
 .end

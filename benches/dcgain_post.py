@@ -14,23 +14,21 @@ from notaboost import MeasureError, read_wrdata, transfer_gain, worst
 LEVELS = {"m1": -1.0, "0": 0.0, "p1": 1.0}
 SPAN = 0.06
 VCM = 1.5
-# the outputs must follow the dc law, never sit at a rail
+# the outputs must sit where the dc law puts them, never at a rail
+PLACEMENT_WINDOW = 0.010
 CM_WINDOW = 0.050
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    parts = [read_wrdata(folder / name, ["vout", "vin", "vcmo"]) for name in ("dcgain_down.dat", "dcgain_up.dat")]
-    output = np.concatenate([part["vout"] for part in parts])
-    input = np.concatenate([part["vin"] for part in parts])
-    common = np.concatenate([part["vcmo"] for part in parts])
-    setting = np.concatenate([sign * list(part.values())[0] for sign, part in zip((-1, 1), parts)])
+    wave = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "dcgain.dat", ["vout", "vin", "vcmo"])
+    setting = list(wave.values())[0]
+    output, input, common = wave["vout"], wave["vin"], wave["vcmo"]
 
     placed = float(np.max(np.abs(output - setting)))
     shifted = float(np.max(np.abs(common - VCM)))
     print(f"placement_mv = {placed * 1e3:.3f}")
     print(f"cm_shift_mv = {shifted * 1e3:.2f}")
-    if placed > 0.010 or shifted > CM_WINDOW:
+    if placed > PLACEMENT_WINDOW or shifted > CM_WINDOW:
         raise MeasureError("the outputs are not where the dc law puts them")
 
     gains = []

@@ -23,9 +23,9 @@ set tran_outn_p2 = "$&tran_outn_p2"
 meas tran tran_vctl_p2 find v(vca) at=4743n
 set tran_vctl_p2 = "$&tran_vctl_p2"
 echo "phase node op tran" > opcheck.txt
+echo "held-phase operating points"
 
 alterparam hold1 = 0
-alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)

@@ -29,9 +29,9 @@ set tran_outn_p1 = "$&tran_outn_p1"
 meas tran tran_vctl_p1 find v(vca) at=4993n
 set tran_vctl_p1 = "$&tran_vctl_p1"
 echo "phase node op tran" > opcheck.txt
+echo "held-phase operating points"
 
 alterparam hold1 = 0
-alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -74,7 +74,6 @@ alter @vprn[acmag] = 1
 alter @iprn[acmag] = 0
 
 alterparam hold1 = 1
-alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)

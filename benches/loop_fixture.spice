@@ -1,10 +1,11 @@
 * shared test fixture of the loop benches: the stage opened at every loop, its sources and its dc law
 .include open_stage.spice
-.param vicm=1.5 hold1=0 lawl=1k
+.param vicm=1.5 hold1=0
 
 * the bottom plates float in p2 with only junction leakage on them, and without a shunt the
-* sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead
-.option method=gear rshunt=1e12
+* sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead;
+* 10 Gohm rather than 1 Tohm, because Newton still failed at several corners with 1 Tohm
+.option method=gear rshunt=1e10
 
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
@@ -40,13 +41,23 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
-* dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm;
-* the inductors are 1 kH in the clocked transient, which 1 GH would stop at clock edges, and
-* 1 GH in every operating point and small-signal run, where 1 kH would resonate with Cf at 5 kHz
+* dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm.
+* Each law is a 1 S transconductance fed through a 1 Gohm, 1 F lowpass, so it holds at dc and is
+* open in every small-signal run and in the 5 us transient. Inductors in its place stopped the
+* operating point at the cold corners.
 * the outputs and summing nodes are seeded at vcm, because a cold operating point can settle on
 * a state with the outputs 200 mV low in the sampling phase
 .nodeset v(outp)=1.5 v(outn)=1.5 v(yap)=1.5 v(yan)=1.5 v(ybp)=1.5 v(ybn)=1.5
-lcfp yap outp {lawl}
-lcfn yan outn {lawl}
 ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
-lcm cmlaw vca {lawl}
+elawcfp lawcfp 0 outp yap 1
+elawcfn lawcfn 0 outn yan 1
+elawcm lawcm 0 cmlaw vca 1
+rlawcfp lawcfp slowcfp 1e9 noisy=0
+rlawcfn lawcfn slowcfn 1e9 noisy=0
+rlawcm lawcm slowcm 1e9 noisy=0
+clawcfp slowcfp 0 1
+clawcfn slowcfn 0 1
+clawcm slowcm 0 1
+glawcfp 0 yap slowcfp 0 1
+glawcfn 0 yan slowcfn 0 1
+glawcm 0 vca slowcm 0 1

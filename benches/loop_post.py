@@ -8,6 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from notaboost import MeasureError, loop_gain_tian, phase_margin, read_wrdata, worst
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from loops import MARKER
+
 # the dc law must place the outputs and vctl where the clocked circuit settles
 OP_TOLERANCE_V = 0.010
 
@@ -36,8 +40,22 @@ def operating_point_error(folder, phases):
     return largest
 
 
+def direct_operating_points(folder):
+    """False where a held-phase operating point fell back on ngspice's transient method, which
+    starts the clocks where their pulses start and so can hold the wrong phase."""
+    path = folder / "run.log"
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    if MARKER not in text:
+        raise MeasureError(f"{path} has no line '{MARKER}'")
+    return "Transient op started" not in text.split(MARKER, 1)[1]
+
+
 def require_operating_point(folder, phases):
     """Prints the operating-point check and stops the post script where it fails."""
+    if not direct_operating_points(folder):
+        raise SystemExit("a held-phase operating point fell back on the transient method")
     error = operating_point_error(folder, phases)
     print(f"opcheck_mv = {error * 1e3:.3f}")
     if error > OP_TOLERANCE_V:

@@ -20,6 +20,10 @@ BENCHES = {
 # last instant of each held phase in the tenth period of the transient
 PHASE_END_NS = {"p1": 4993, "p2": 4743}
 
+# printed before the held-phase operating points, so that loop_post.py can check that none of
+# them fell back on ngspice's transient method
+MARKER = "held-phase operating points"
+
 # nodes whose operating point is held against the transient
 CHECKED = (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)"))
 
@@ -53,9 +57,9 @@ def control(cut, modes, phases):
         for node, vector in CHECKED:
             name = f"tran_{node}_{phase}"
             text += [f"meas tran {name} find {vector} at={at}n", f'set {name} = "$&{name}"']
-    text.append('echo "phase node op tran" > opcheck.txt')
+    text += ['echo "phase node op tran" > opcheck.txt', f'echo "{MARKER}"']
     for phase, hold in phases:
-        text += ["", f"alterparam hold1 = {hold}", "alterparam lawl = 1e9", "reset", "op"]
+        text += ["", f"alterparam hold1 = {hold}", "reset", "op"]
         for node, vector in CHECKED:
             text += [f"let op_{node} = {vector}", f'echo "{phase} {node} $&op_{node} $tran_{node}_{phase}" >> opcheck.txt']
         for mode in modes:

@@ -31,10 +31,10 @@ set tran_outp1 = "$&tran_outp1"
 meas tran tran_outn1 find v(outn) at=4993n
 set tran_outn1 = "$&tran_outn1"
 echo "phase node op tran" > opcheck.txt
+echo "held-phase operating points"
 
 * amplification phase: noise held on the adc capacitors
 alterparam hold1 = 0
-alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)
@@ -50,7 +50,6 @@ set vout2v = "$&vout2"
 
 * sampling phase: noise at the ota inputs, frozen on cin when sres opens
 alterparam hold1 = 1
-alterparam lawl = 1e9
 reset
 op
 let op_outp = v(outp)

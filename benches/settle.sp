@@ -2,8 +2,9 @@ notaboost settle: alternating full-scale steps, then one long amplification phas
 .include ../cells/stage.spice
 .param vicm=1.5 vfs=0.25
 * the adc capacitors and the cmfb refresh plates float in one phase or the other, so every node
-* gets 1 Tohm to ground for the operating point
-.option method=gear rshunt=1e12
+* gets a shunt for the operating point; 100 Gohm, because with 1 Tohm the operating point failed at
+* some corners and mismatch samples and the transient then started far from the settled common mode
+.option method=gear rshunt=1e11
 
 * supply, reference and common mode
 vsup vsupply 0 {vdd}
@@ -26,8 +27,13 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
-* the cmfb control node holds only capacitors, so it starts from its refresh level
-.ic v(xstage.xcore.vctl)=1.1
+* start from a settled common mode: the operating point holds vctl at its refresh level against vcm
+* through a 1 S transconductance behind a 1 Gohm, 1 F lowpass, which stays open for the transient
+ecm cmlaw 0 vol='(v(xstage.outp)+v(xstage.outn))/2+v(xstage.vbcm)-v(vcm)'
+elawcm lawcm 0 cmlaw xstage.vctl 1
+rlawcm lawcm slowcm 1e9
+clawcm slowcm 0 1
+glawcm 0 xstage.vctl slowcm 0 1
 
 .control
 save v(adcp) v(adcn) v(xstage.outp) v(xstage.outn) v(p1) v(p2) v(p2e) v(svinp) v(svinn) i(vsup)

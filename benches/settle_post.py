@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from notaboost import (MeasureError, average_current, edges, read_wrdata, sample_at,
-                       settling_error_pct, settling_time)
+from notaboost import (MeasureError, average_current, decay_time_constant, edges, read_wrdata,
+                       sample_at, settling_error_pct, settling_time)
 
 PERIODS = 7
 LONG_PHASE = 5
@@ -20,13 +20,18 @@ BAND_PCT = 0.025
 HOLD_DELAY = 10e-9
 # the supply current is averaged over the fourth period, a normal one
 CURRENT_WINDOW = (1500e-9, 2000e-9)
+# the output common mode of the long phase must stay at the level of the periods before it
+CM_LIMIT = 0.010
+# the closed-loop time constant is fitted where the error is between these shares of the step
+FIT_BAND = (1e-2, 1e-5)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(p1)", "v(p2)", "v(p2e)",
-                                               "v(svinp)", "v(svinn)", "i(vsup)"])
+    wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(xstage.outp)", "v(xstage.outn)",
+                                               "v(p1)", "v(p2)", "v(p2e)", "v(svinp)", "v(svinn)",
+                                               "i(vsup)"])
     t = wave["time"]
     adc = wave["v(adcp)"] - wave["v(adcn)"]
     vin = wave["v(svinp)"] - wave["v(svinn)"]
@@ -55,6 +60,22 @@ def main():
     stretch = settling_error_pct(t, adc, start + STRETCH_AT, final, final)
     settle = settling_time(t[window], adc[window], t[window][0], final, BAND_PCT, final) + t[window][0] - start
 
+    # time constant of the linear part of the step, from the first time the error falls below the
+    # upper share of the step until it first falls below the lower one
+    step = abs(final - sample_at(t, adc, start))
+    later = window & (t > start)
+    share = np.abs(adc[later] - final) / step
+    inside = np.flatnonzero(share < FIT_BAND[0])
+    below = np.flatnonzero(share < FIT_BAND[1])
+    if inside.size == 0 or below.size == 0 or below[0] <= inside[0]:
+        raise MeasureError("the step never passes through the fitting band")
+    tau = decay_time_constant(t[later], adc[later], final, t[later][inside[0]], t[later][below[0]])
+
+    common = (wave["v(xstage.outp)"] + wave["v(xstage.outn)"]) / 2
+    settled = sample_at(t, common, p2e_fall[LONG_PHASE - 1] - 2e-9)
+    steady = window & (t >= start + SETTLED_AT)
+    cm_error = float(np.max(np.abs(common[steady] - settled)))
+
     current = -average_current(t, wave["i(vsup)"], *CURRENT_WINDOW)
     if current <= 0:
         raise MeasureError(f"supply current of {current:g} A flows the wrong way")
@@ -64,8 +85,12 @@ def main():
     print(f"error_pct = {error:.6f}")
     print(f"error_stretch_pct = {stretch:.6f}")
     print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"tau_ns = {tau * 1e9:.3f}")
     print(f"idd_ma = {current * 1e3:.4f}")
     print(f"offset_mv = {held[-1] * 1e3:.4f}")
+    print(f"cm_error_mv = {cm_error * 1e3:.3f}")
+    if cm_error > CM_LIMIT:
+        raise SystemExit(f"output common mode of the long phase is {cm_error * 1e3:.1f} mV from its settled level")
 
 
 if __name__ == "__main__":

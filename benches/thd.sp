@@ -1,9 +1,10 @@
-notaboost thd: 2 Vpp differential coherent tone, 7 cycles in 64 samples after 20 periods of warm-up
+notaboost thd: 2 Vpp differential coherent tone, 7 cycles in 64 samples after 6 periods of warm-up
 .include ../cells/stage.spice
 .param vicm=1.5 vfs=0.25 ftone={7*2e6/64}
 * the adc capacitors and the cmfb refresh plates float in one phase or the other, so every node
-* gets 1 Tohm to ground for the operating point
-.option method=gear rshunt=1e12
+* gets a shunt for the operating point; 100 Gohm, because with 1 Tohm the operating point failed at
+* some corners and mismatch samples and the transient then started far from the settled common mode
+.option method=gear rshunt=1e11
 
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
@@ -39,12 +40,16 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
-* the cmfb control node holds only capacitors, so it starts from its refresh level
-.ic v(xstage.xcore.vctl)=1.1
+* start from a settled common mode, as in the settle bench, so that 6 periods of warm-up are enough
+ecm cmlaw 0 vol='(v(xstage.outp)+v(xstage.outn))/2+v(xstage.vbcm)-v(vcm)'
+elawcm lawcm 0 cmlaw xstage.vctl 1
+rlawcm lawcm slowcm 1e9
+clawcm slowcm 0 1
+glawcm 0 xstage.vctl slowcm 0 1
 
 .control
 save adcp adcn p2
-tran 0.2n 42100n 0 1n
+tran 0.2n 35100n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(adcp) v(adcn) v(p2)

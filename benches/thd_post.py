@@ -10,7 +10,7 @@ import numpy as np
 
 from notaboost import MeasureError, edges, read_wrdata, sample_at, thd_dbc
 
-WARM_UP = 20
+WARM_UP = 6
 SAMPLES = 64
 CYCLES = 7
 HOLD_DELAY = 10e-9

@@ -1,12 +1,12 @@
 .subckt cmfb vdd vss outp outn vcm vbcm vctl p1 p1b p2 p2b
 
 * sense capacitors
-xccp outp vctl cap_cmim w=10e-6 l=10e-6 $ 0.15 pF, 0.153 pF load per output in p2 with switch junctions, inside the 0.2 pF budget
-xccn outn vctl cap_cmim w=10e-6 l=10e-6 $ 0.15 pF, as xccp
+xccp outp vctl cap_cmim w=14.14e-6 l=14.14e-6 $ 0.3 pF, twice the first cut, because the 2 um steered sinks load vctl with about 0.35 pF; it is part of the output load
+xccn outn vctl cap_cmim w=14.14e-6 l=14.14e-6 $ 0.3 pF, as xccp
 
 * refresh capacitors
-xcrp rop rcp cap_cmim w=8.165e-6 l=8.165e-6 $ 0.1 pF, cr/cc = 2/3 gives about 0.6 error ratio per period
-xcrn ron rcn cap_cmim w=8.165e-6 l=8.165e-6 $ 0.1 pF, as xcrp
+xcrp rop rcp cap_cmim w=11.55e-6 l=11.55e-6 $ 0.2 pF, cr/cc = 2/3 as before
+xcrn ron rcn cap_cmim w=11.55e-6 l=11.55e-6 $ 0.2 pF, as xcrp
 
 * p2 refresh to vcm and vbcm
 * The nmos on the 1.1 V side is 0.3u against 1u on the 1.5 V side. Its larger overdrive otherwise injects more charge into cr, which moved the output common mode up by 19 mV (3 mV now).

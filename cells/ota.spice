@@ -4,45 +4,41 @@
 .subckt ota vdd vss inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbtail vbp vbn vctl
 
 * tail
-* 260 uA, veff 0.4 V: low noise and matching, leaves 0.5 V of headroom at 3.0 V
-xtail tail vbtail vdd vdd sg13_hv_pmos w=56u l=1u ng=8
+* 390 uA in 12 unit fingers (16u/2u, about 32 uA each), veff 0.5 V like the top sources, so one
+* bias line and one replica finger serve both; 0.7 V of vds at 3.3 V leaves 0.35 V of margin
+xtail tail vbtail vdd vdd sg13_hv_pmos w=192u l=2u ng=12
 
 * input pair
-* 130 uA each at gm/Id near 10 (moderate inversion, veff about 0.1 V) for gm and low noise;
-* l 0.5 um keeps cin near 0.3 pF, bulk tied to the tail to lower vth at the low supply
-xinp fnn inp tail tail sg13_hv_pmos w=150u l=0.5u ng=16
-xinn fnp inn tail tail sg13_hv_pmos w=150u l=0.5u ng=16
+* 195 uA each at gm/Id 11 (veff 0.1 V, moderate inversion), because its gm against the sinks and
+* top sources sets the noise factor; wider pairs cost sampling-phase margin through the folding pole
+* l 0.5 um keeps cin near 0.5 pF; bulk on the tail lowers vth at the low supply
+xinp fnn inp tail tail sg13_hv_pmos w=288u l=0.5u ng=32
+xinn fnp inn tail tail sg13_hv_pmos w=288u l=0.5u ng=32
 
 * folding sinks
-* 270 uA a side at veff 0.4 V: their noise and offset fall as veff rises, and the 0.6 V folding node leaves
-* 0.2 V of margin; half of each sink is steered by the cmfb through vctl
-xsnp fnp vbn vss vss sg13_hv_nmos w=12u l=1u ng=2
-xsnpc fnp vctl vss vss sg13_hv_nmos w=12u l=1u ng=2
-xsnn fnn vbn vss vss sg13_hv_nmos w=12u l=1u ng=2
-xsnnc fnn vctl vss vss sg13_hv_nmos w=12u l=1u ng=2
+* 420 uA a side in 13 unit fingers (5.3u/2u), 7 on vbn and 6 steered by the cmfb through vctl;
+* veff 0.5 V for low gm against the input pair (noise) and low offset, l 2 um for flicker noise;
+* the 0.58 V folding level leaves them 0.1 to 0.26 V over vdsat at every corner
+xsnp fnp vbn vss vss sg13_hv_nmos w=37.1u l=2u ng=7
+xsnpc fnp vctl vss vss sg13_hv_nmos w=31.8u l=2u ng=6
+xsnn fnn vbn vss vss sg13_hv_nmos w=37.1u l=2u ng=7
+xsnnc fnn vctl vss vss sg13_hv_nmos w=31.8u l=2u ng=6
 
 * nmos cascodes, gates boosted by boostn
-* 140 uA at veff 0.2 V for swing down to 1.0 V; short l keeps the folding pole high
-xcnp outp gcnp fnp vss sg13_hv_nmos w=24u l=0.5u ng=4
-xcnn outn gcnn fnn vss sg13_hv_nmos w=24u l=0.5u ng=4
+* 225 uA at veff 0.18 V: at least 0.1 V over vdsat with the output at 1.0 V at every corner;
+* l 0.5 um keeps the folding pole above 700 MHz
+xcnp outp gcnp fnp vss sg13_hv_nmos w=50u l=0.5u ng=8
+xcnn outn gcnn fnn vss sg13_hv_nmos w=50u l=0.5u ng=8
 
 * pmos cascodes, gates boosted by boostp
-* 140 uA at veff 0.2 V for swing up to 2.0 V
-xcpp outp gcpp spp vdd sg13_hv_pmos w=60u l=0.5u ng=6
-xcpn outn gcpn spn vdd sg13_hv_pmos w=60u l=0.5u ng=6
+* 225 uA at veff 0.2 V, the least that still leaves 0.1 V of margin at 2.0 V output and 3.0 V supply
+xcpp outp gcpp spp vdd sg13_hv_pmos w=125u l=0.5u ng=12
+xcpn outn gcpn spn vdd sg13_hv_pmos w=125u l=0.5u ng=12
 
 * top sources
-* 140 uA at veff 0.4 V, same density as the tail so vbp serves both
-xtpp spp vbp vdd vdd sg13_hv_pmos w=30u l=1u ng=4
-xtpn spn vbp vdd vdd sg13_hv_pmos w=30u l=1u ng=4
-
-* estimated wire loads
-cwfnp fnp vss 10f
-cwfnn fnn vss 10f
-cwspp spp vss 10f
-cwspn spn vss 10f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwtail tail vss 10f
+* 225 uA in 7 unit fingers, above the 195 uA a side that the pair can steer, so the nmos cascodes
+* never cut off while the output slews; veff 0.5 V as the tail, l 2 um for flicker noise
+xtpp spp vbp vdd vdd sg13_hv_pmos w=112u l=2u ng=7
+xtpn spn vbp vdd vdd sg13_hv_pmos w=112u l=2u ng=7
 
 .ends ota

@@ -15,8 +15,8 @@ xcsn4 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
 * feedback and output capacitors
 xcfp yp outp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, sets gain 4 with cs
 xcfn yn outn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, sets gain 4 with cs
-xcxp outp vss cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF fixed output load
-xcxn outn vss cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF fixed output load
+xcxp outp vss cap_cmim w=36.5e-6 l=36.5e-6 $ 2.0 pF fixed output load, sized for the noise at 85 C with bcs capacitors; the 0.01 % settling at 150 ns still holds at ss_hot
+xcxn outn vss cap_cmim w=36.5e-6 l=36.5e-6 $ 2.0 pF fixed output load
 
 * sin, input to bottom plate
 xminp vinp p1 bp vss sg13_hv_nmos w=20u l=0.45u ng=4 $ with the 40u pmos: 123-133 ohm over 1.375-1.625 V at tt 3.3 V, flat ron for low thd
@@ -31,9 +31,9 @@ xmtnn xn p1e vcm vss sg13_hv_nmos w=10u l=0.45u ng=2 $ as xmtnp
 xmtpn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xmtpp
 
 * sxy, top plate to summing node
-xmxnp xp p2 yp vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 390 ohm at ss 3.0 V -40 C (620 ohm at 85 C), pole with cs far above the loop bandwidth
+xmxnp xp p2 yp vss sg13_hv_nmos w=40u l=0.45u ng=8 $ 100 ohm at ss 3.0 V -40 C (160 ohm at 85 C) at 1.5 V; in series with cs it slowed the closed loop and added noise at the first cut's 10 um
 xmxpp xp p2b yp vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ minimal pmos, both terminals sit on the summing node in p2
-xmxnn xn p2 yn vss sg13_hv_nmos w=10u l=0.45u ng=2 $ as xmxnp
+xmxnn xn p2 yn vss sg13_hv_nmos w=40u l=0.45u ng=8 $ as xmxnp
 xmxpn xn p2b yn vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xmxpp
 
 * sres, cf reset and unity gain
@@ -43,23 +43,23 @@ xmrnn yn p1 outn vss sg13_hv_nmos w=16u l=0.45u ng=2 $ as xmrnp
 xmrpn yn p1b outn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmrpp
 
 * sbb, bottom plate short
-xmbn bp p2 bn vss sg13_hv_nmos w=10u l=0.45u ng=2 $ under 620 ohm at ss 3.0 V -40 C over 1.25-1.75 V, sits inside the amplification loop
-xmbp bp p2b bn vdd sg13_hv_pmos w=10u l=0.4u ng=2 $ covers the upper input range where the nmos fades
+xmbn bp p2 bn vss sg13_hv_nmos w=40u l=0.45u ng=8 $ four times the first cut for the same reason as sxy, sits inside the amplification loop
+xmbp bp p2b bn vdd sg13_hv_pmos w=40u l=0.4u ng=8 $ covers the upper input range where the nmos fades
 
 * sadc, output to adc sampling capacitor
 * sadc opens on p2e, 3 ns ahead of p2, because the kick of sxy and sbb opening would otherwise
 * reach the adc capacitor through the output (-73 dBc of third harmonic at tt)
-xmanp outp p2e adcp vss sg13_hv_nmos w=4u l=0.45u ng=2 $ with the 8u pmos: 1.26 kohm worst at ss 3.0 V -40 C (1.46 kohm at 85 C) over 1.0-2.0 V, 1.5 ns with the adc cap, small for low injection
-xmapp outp p2eb adcp vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ carries the top of the output swing where the nmos is off
-xmann outn p2e adcn vss sg13_hv_nmos w=4u l=0.45u ng=2 $ as xmanp
-xmapn outn p2eb adcn vdd sg13_hv_pmos w=8u l=0.4u ng=2 $ as xmapp
+xmanp outp p2e adcp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ with the 4u pmos: 2.8 kohm worst at ss 3.0 V 85 C over 1.0-2.0 V, 2.8 ns with the adc cap; half the first cut, because the dummies cancel its kick less well away from tt (-75 dBc at ff_cold with 4 um)
+xmapp outp p2eb adcp vdd sg13_hv_pmos w=4u l=0.4u ng=2 $ carries the top of the output swing where the nmos is off
+xmann outn p2e adcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as xmanp
+xmapn outn p2eb adcn vdd sg13_hv_pmos w=4u l=0.4u ng=2 $ as xmapp
 
 * sadc dummies
 * Half-size dummies on the adc side take back most of the charge that sadc dumps when it opens. That charge follows the output level and otherwise shows up as gain error and third-order distortion in the adc samples.
-xmdnp adcp p2eb adcp vss sg13_hv_nmos w=2u l=0.45u ng=1 $ half of xmanp, the split is close to 50/50 with 1 ns clock edges
-xmdpp adcp p2e adcp vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ half of xmapp
-xmdnn adcn p2eb adcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as xmdnp
-xmdpn adcn p2e adcn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmdpp
+xmdnp adcp p2eb adcp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ half of xmanp, the split is close to 50/50 with 1 ns clock edges
+xmdpp adcp p2e adcp vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ half of xmapp
+xmdnn adcn p2eb adcn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xmdnp
+xmdpn adcn p2e adcn vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xmdpp
 
 * estimated wire loads
 cwbp bp vss 5f $ estimated wire load

@@ -4,6 +4,6 @@
 
 .subckt stage vdd vss vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 xbias vdd vss iref vbp vbcn vbcp vbcm ibn ibp bias
-xcore vdd vss yn yp outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b core
+xcore vdd vss yn yp outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl core
 xsampler vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb sampler
 .ends stage

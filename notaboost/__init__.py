@@ -1,6 +1,7 @@
 from notaboost.measure import (
     MeasureError,
     average_current,
+    decay_time_constant,
     edges,
     loop_gain_tian,
     phase_margin,
@@ -16,6 +17,7 @@ from notaboost.wrdata import read_wrdata
 __all__ = [
     "MeasureError",
     "average_current",
+    "decay_time_constant",
     "edges",
     "loop_gain_tian",
     "phase_margin",

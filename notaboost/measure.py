@@ -327,3 +327,30 @@ def transfer_gain(output, input, at, span):
     if slope == 0:
         raise MeasureError("the input does not move with the output")
     return 1 / slope
+
+
+def decay_time_constant(t, v, final, t_from, t_to):
+    """Time constant of an exponential approach of ``v`` to ``final``.
+
+    A straight line is fitted to ln|v - final| over the points in
+    [t_from, t_to], and the time constant is minus the inverse of its
+    slope. The error must keep one sign and fall over the window, which
+    needs at least 5 points.
+    """
+    t, v = _record(t, v)
+    final = _scalar("final", final)
+    t_from, t_to = _scalar("t_from", t_from), _scalar("t_to", t_to)
+    if t_to <= t_from:
+        raise MeasureError(f"empty window [{t_from:g}, {t_to:g}]")
+    _inside(t, np.array([t_from, t_to]), "window end")
+
+    window = (t >= t_from) & (t <= t_to)
+    error = v[window] - final
+    if error.size < 5:
+        raise MeasureError(f"{error.size} points in the window, 5 needed")
+    if np.any(error == 0) or not (np.all(error > 0) or np.all(error < 0)):
+        raise MeasureError("the error changes sign or reaches zero inside the window")
+    slope = np.polyfit(t[window], np.log(np.abs(error)), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error does not decay over the window")
+    return float(-1 / slope)

@@ -7,6 +7,7 @@ import pytest
 from notaboost import (
     MeasureError,
     average_current,
+    decay_time_constant,
     edges,
     loop_gain_tian,
     phase_margin,
@@ -365,3 +366,55 @@ def test_transfer_gain_flat_input_fails():
     vout = np.array([-0.1, 0.0, 0.1])
     with pytest.raises(MeasureError):
         transfer_gain(vout, np.zeros(3), 0.0, 0.15)
+
+
+# time constant of an exponential approach
+
+def exponential(tau, final=1.0, step=-2.0, sign=1.0):
+    t = np.linspace(0, 200e-9, 2001)
+    return t, final + sign * step * np.exp(-t / tau)
+
+
+def test_decay_time_constant_of_an_exponential():
+    t, v = exponential(12e-9)
+    assert decay_time_constant(t, v, 1.0, 20e-9, 120e-9) == pytest.approx(12e-9, rel=1e-6)
+
+
+def test_decay_time_constant_tells_a_factor_of_two():
+    t, v = exponential(24e-9)
+    assert decay_time_constant(t, v, 1.0, 20e-9, 120e-9) == pytest.approx(24e-9, rel=1e-6)
+
+
+def test_decay_time_constant_from_above_and_below():
+    t, v = exponential(10e-9, sign=-1.0)
+    assert decay_time_constant(t, v, 1.0, 20e-9, 120e-9) == pytest.approx(10e-9, rel=1e-6)
+
+
+def test_decay_time_constant_of_a_wrong_final_value_fails():
+    # the error crosses zero when the final value is taken from the wrong side of the curve
+    t, v = exponential(10e-9)
+    with pytest.raises(MeasureError):
+        decay_time_constant(t, v, v[1200], 20e-9, 180e-9)
+
+
+def test_decay_time_constant_of_a_rising_error_fails():
+    t = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasureError):
+        decay_time_constant(t, 1.0 + 1e-3 * np.exp(t / 50e-9), 1.0, 20e-9, 120e-9)
+
+
+def test_decay_time_constant_needs_points_and_a_window():
+    t, v = exponential(10e-9)
+    with pytest.raises(MeasureError):
+        decay_time_constant(t, v, 1.0, 20e-9, 20.2e-9)
+    with pytest.raises(MeasureError):
+        decay_time_constant(t, v, 1.0, 120e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        decay_time_constant(t, v, 1.0, 20e-9, 300e-9)
+
+
+def test_decay_time_constant_rejects_nan():
+    t, v = exponential(10e-9)
+    v[500] = np.nan
+    with pytest.raises(MeasureError):
+        decay_time_constant(t, v, 1.0, 20e-9, 120e-9)
