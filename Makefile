@@ -1,25 +1,36 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS ?= build/gds/core.gds
 
-.PHONY: all stage test check build signoff pending clean
+.PHONY: all stage test check build layout rules signoff pending crossings clean
 
 all: stage
 
 # the whole stage at the typical corner, figures printed
-stage:
+stage: layout
 	$(SIGNOFF) sim signoff/notaboost.toml settle --corner tt
 
-# measurement package tests; pytest's exit 5 (nothing collected) counts as a failure
+# measurement package and rule check tests; pytest's exit 5 (nothing collected) counts as a failure
 test:
 	$(PYTHON) -m pytest -q tests
 
 # everything that CI runs
-check: build test
+check: build test rules
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-build:
-	$(PYTHON) -m compileall -q notaboost benches
+build: layout
+	$(PYTHON) -m compileall -q notaboost benches rules layout crossings
+
+# the core's layout, drawn by its script with the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/core.py $(GDS)
+
+# the project's own checks of LU.b and of the space beside wide metal lines
+rules:
+	@test -f $(GDS) || { echo "rules: $(GDS) is missing" >&2; exit 1; }
+	$(PYTHON_EXE) rules/check.py $(GDS)
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -30,6 +41,11 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings beyond the five corners, outside CI;
+# writes doc/crossings.rst and fails where a row is missed
+crossings: layout
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build
