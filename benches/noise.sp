@@ -1,14 +1,13 @@
 notaboost noise: input-referred sampled noise from kt/c of cs and cf and .noise in both phases
-.include loop_fixture.spice
+.include held_fixture.spice
+.include open_core.spice
 
-* every loop closed
+* the stage on its drawn core, with the main loop closed through 0 V sources that the sampling
+* phase uses to measure the ota's input capacitance
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
++ outp outn vbcm yap yan ybp ybn vca open_core
 vwmainp ybp yap dc 0 ac 0
 vwmainn ybn yan dc 0 ac 0 180
-vwboostnp gnbp gnap 0
-vwboostnn gnbn gnan 0
-vwboostpp gpbp gpap 0
-vwboostpn gpbn gpan 0
-vwcm vcb vca 0
 
 * one capacitor unit of the sampler, measured at the corner
 xcunit cunit 0 cap_cmim w=25.82e-6 l=25.82e-6

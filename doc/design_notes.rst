@@ -99,10 +99,207 @@ reference does not enter it.
 Noise at ff_hot
 ---------------
 
-The noise bench gives 89.4 uV at ff_hot against 85 uV, and 65.7 to 81.6 uV at the other corners
-(the whole ``signoff run`` of the clean-clone CI run, on the schematic). At ff_hot the four terms
-are 52.3 uV (Cs), 26.1 uV (Cf), 66.4 uV (amplification phase) and 13.2 uV (sampling phase). By
-hand estimate, about 25 uV of the amplification-phase term is the kT/C of the ADC capacitors
-through Sadc, and the rest is the ota, whose noise factor comes out near 2.6 against the 1.8 of
-the budget, since the sinks (about 1.5 mS) and top sources (about 0.75 mS) together have more
-transconductance than the input pair (about 1.4 mS). No fix has been tried yet. The row stands in signoff/pending.
+The first cut's noise bench gave 89.4 uV at ff_hot against 85 uV (the clean-clone CI run of commit
+87483f9, on the schematic). A per-device breakdown of its amplification-phase .noise, integrated
+from the device spectra of the same run, put the sinks first (36 uV input-referred, half of it
+flicker noise), then the input pair (30 uV), the ADC capacitor's kT/C through Sadc (22 uV), boostn
+(17 uV, because its sinks ran at an effective voltage of 0.15 V and gave it a noise factor near
+4.3), the top sources (22 uV), Sxy (11 uV) and Sbb (8 uV). The kT/C terms of Cs and Cf and the ADC
+capacitor are fixed by the specification, so the rest had to fall by a third.
+
+The fixes are all in the circuit. The ota runs at 1.5 times the current with the same effective
+voltages, and Cx grows from 0.5 to 2.0 pF with Cc from 0.15 to 0.3 pF, which divides the ota's
+share of the sampled noise by the larger load at the same settling speed. The sinks and top
+sources move to L = 2 um for their flicker noise, the input pair widens to 288 um for gm/Id 11, the
+boosters get sinks and top sources at effective voltages of 0.3 to 0.5 V and twice the input
+current, and Sxy and Sbb are four times wider. The noise bench now gives 68.7 uV at tt and 79.8
+uV at ff_hot (schematic, scratch runs of the noise bench on the cells of commit 85fc674). The cost
+is 0.26 mA of supply current (1.03 mA at tt); the larger current pays for the larger load, so the
+fitted settling time constant is 11.8 ns at tt and 15.4 ns at ss_hot.
+
+Cascode levels that did not track temperature
+---------------------------------------------
+
+The first cut took vbcn and vbcp from weak diodes, whose gate-source voltage rises much faster
+with temperature than that of the cascodes. At 85 C the folding nodes sat 0.17 V too high and the
+pmos cascode sources 0.17 V too low, so the main cascodes were in triode at +/-1 V output. A sweep
+of the allowed window over the five corners showed that its middle stays at 0.58 V for the
+folding nodes and near vdd - 0.58 V for the cascode sources, because the lower edge (sink vdsat
+plus 0.1 V) and the upper edge (0.9 V less cascode vdsat) move together. The bias generator now
+sets both levels from 10 uA through rppd, whose 0.017 % per K keeps them still, with a diode at
+the cascodes' density stacked on each drop, so vbcn and vbcp carry the cascodes' own vgs and body
+effect. The rppd spread of 10 % then used up the 0.11 V window on the pmos side at 3.0 V, so the
+pmos cascodes were widened by 40 % and the top-source and tail fingers by 23 %, which left at
+least 0.1 V on both sides of the window at every corner and crossing. The headroom bench prints the least
+vds - vdsat of each group at -1, 0 and +1 V output, and its own row holds the cascodes, the booster
+output devices and the booster tails to 100 mV.
+
+The booster output levels had the same fault. boostp put its sinks one vgs above ground, which
+left its nmos output cascodes with no margin at 85 C. Both boosters now take their nmos cascode
+gate from a diode at the output cascodes' density on a triode device with the same gate, which
+holds their folding nodes near 0.6 V.
+
+Booster that stalled the operating point
+----------------------------------------
+
+The first lower-noise boostn had its sinks carry exactly the tail current plus the output branch,
+so that the tail steered into one side equalled that side's sink current. With the output cascode
+then off, the booster's folding node has no defined voltage, and the operating point of the whole
+stage failed at ss_cold in every bench. The sinks now take 2.5 uA more than the tail can steer
+(12.5 against 10 uA), and boostp's folding sources 1.25 uA more; the failure went away at every
+corner. The same margin keeps the main ota's nmos cascodes on while the output slews (top sources
+225 uA against 195 uA a side from the pair).
+
+Booster common-mode margin
+--------------------------
+
+With the cmfb half of boostn's top sources on the 2.8u/4u unit finger, the gate load on its cmfb
+node put the mirror pole at about 20 MHz, and loop_boostn gave 28 degrees of common-mode margin at
+tt. Those three devices are now 1u/1u, and the margin is 74 degrees.
+
+References cascoded by the levels they set
+------------------------------------------
+
+The nmos and pmos references of the bias generator were cascoded by vbcn and vbcp, which the
+generator derives from those same references. That loop made the stage's operating point fail at
+the cold corners, and it held with the bias voltages replaced by ideal sources. The references
+are now plain diodes. The mirrors they feed carry bias currents only, and the sinks of the ota
+take their gate level from the whole-finger replica, so the few percent of channel-length error
+does not reach the folding branch.
+
+Replica drawn at three times the length
+---------------------------------------
+
+A vbcm replica built from tail, top-source and sink fingers at three times their length (to save
+40 uA) left the outputs 110 to 160 mV above vcm, because the long devices carry less than a third of
+the short fingers' current at the same gate voltage. The replica is back to whole fingers, one
+tail finger and one top-source finger feeding two sink fingers (64 uA).
+
+Operating points of the loop and noise benches
+----------------------------------------------
+
+With the new core the held-phase operating points failed at several corners, and ngspice then fell
+back on its transient method, which returned states with the outputs at 0.2 V or with the clocks in
+the other phase. The cause was the inductors of the dc law, because an inductor from the law's
+source to vctl stopped Newton at several corners while a 0 V source in its place converged
+everywhere. Every law is now a 1 S transconductance fed through a 1 Gohm, 1 F lowpass, which holds
+at dc, is open in every small-signal run, and stays constant over the 5 us transient, so the
+1 kH and 1 GH values are gone. The node shunt is 10 Gohm instead of 1 Tohm, because with 1 Tohm the
+sampling-phase operating point still fell back at five of the eleven corners and crossings tried.
+With both changes all 22 held-phase operating points converged directly. The loop benches print a
+line before their held-phase operating points, and the post script fails if ngspice fell back on
+its transient method after it.
+
+That count held for the runs of that day only. A scratch matrix of the six held-phase decks (the
+five loop benches and noise) at the eleven corners and crossings, run with ngspice on the decks that
+``signoff sim`` wrote, found the amplification-phase operating point of loop_amp at ff_cold falling
+back again, where it came out with the outputs at 0.05 V and vctl at 4.2 V. Larger gmin and source
+step counts, a longer iteration limit and tighter abstol or vntol did not mend it; a relative
+tolerance of 1e-3 or 3e-4 did. The cause is the tolerance: at 1e-4 Newton on the held circuit, whose
+booster and common-mode loops multiply the main loop's gain, stalls short of convergence at the
+strongest corner. The shared fixture of the held-phase decks now sets reltol 1e-3 for them alone,
+the SPICE default, and the same matrix then converged directly in all 66 runs with the operating
+point within 3.1 mV of the transient. The phase margins moved by less than 0.1 degree at tt.
+
+The noise bench had used that fixture with the stage opened at every loop, so its figures were the
+schematic's. It now instantiates the core whole, with only the main loop cut between the sampler's
+summing nodes and the core's inputs, which lie outside the core, so signoff gives it the core's
+extraction. On the extraction the ota's input capacitance that the bench measures in the sampling
+phase is 0.39 pF against 0.49 pF for the schematic core in the same deck; the cause was not found
+(one input finger alone has the same gate capacitance with the extracted diffusion areas as with
+the kit's defaults), and the sampling-phase term it scales is 10 of the 67 uV, so the schematic's
+value would add 0.8 uV at tt. The noise is 66.9 uV at tt and 77.5 uV at the worst corner, ff_hot (scratch runs of the noise bench at
+the eleven corners and crossings on the extraction of the layout script's core, on top of commit
+e9196ca).
+
+Gain and headroom benches near 0 V
+----------------------------------
+
+Single operating points with the outputs placed near 0 V failed at ss_cold and fs_cold in every form
+of the dc law tried, while +/-0.1 V and beyond converged and a dc sweep passed smoothly through 0 V.
+The dcgain and headroom benches therefore sweep the output level from -1.05 V up. The first point
+also needed the 10 Gohm node shunt at the cold corners. In the dcgain bench that shunt loads the
+outputs, so its gain is a lower bound, 2 to 6 dB below the unloaded gain (127.2 against 129.8 dB at
+tt, 133.6 against 139.8 dB at 0 V), which the specification's 86 dB leaves far behind.
+
+The headroom bench instantiates the ota, the boosters and the cmfb one by one, because the extracted
+core that every other stage bench uses renumbers its devices and splits their fingers.
+
+Settle bench common mode
+------------------------
+
+The settle bench started vctl from an .ic of 1.1 V, which in the new core is a few millivolts from
+the level the sinks need, so the outputs began at the rail and the switched-capacitor cmfb pulled
+them in by about a third per period: at tt the long phase still had its common mode at 1.74 V, and
+the settling error 200 ns into it was forty times that of a settled stage. The operating point now
+holds vctl at its refresh level against vcm through the same lowpass law as the loop benches, which
+the transient then leaves constant, so the stage starts settled. The bench prints the long phase's
+common-mode error against the level of the period before it and fails beyond 10 mV; at ss_hot a
+run whose operating point did not hold the law started at 1.71 V, gave 10.9 mV and failed. The
+settle and thd benches use a 100 Gohm node shunt for that operating point, because with 1 Tohm it
+failed at ff_cold in two of five mismatch samples. With the settled start, thd needs 6 periods of
+warm-up instead of 20.
+
+Switch resistance in series with Cs
+-----------------------------------
+
+The closed loop of the first cut was slower than its loop gain's crossover predicted, because
+the resistance of Sxy and Sbb adds R Cs to the time constant. Runs of the settle, loop_amp and noise
+benches on the schematic, with the cells of commit 85fc674 and Sxy and Sbb at the first cut's
+10 um and at the present 40 um, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sxy, Sbb
+     - loop_amp crossover
+     - 1/(2 pi fc)
+     - settle tau_ns
+     - error at 150 ns
+     - noise
+   * - tt
+     - 10 um
+     - 14.88 MHz
+     - 10.7 ns
+     - 12.49 ns
+     - 0.0010 %
+     - 69.3 uV
+   * - tt
+     - 40 um
+     - 14.53 MHz
+     - 11.0 ns
+     - 11.80 ns
+     - 0.0007 %
+     - 68.8 uV
+   * - ss_hot
+     - 10 um
+     - 12.28 MHz
+     - 13.0 ns
+     - 17.24 ns
+     - 0.0258 %
+     - 72.0 uV
+   * - ss_hot
+     - 40 um
+     - 11.80 MHz
+     - 13.5 ns
+     - 15.36 ns
+     - 0.0085 %
+     - 71.1 uV
+
+At ss_hot the excess over 1/(2 pi fc) falls from 4.3 to 1.9 ns with the wider switches, in line
+with R Cs from their on-resistance there (Sxy alone is 160 ohm at 40 um and about 640 ohm at
+10 um, at 1.5 V). The wider Sxy adds about
+40 fF to each summing node, and its charge injection, taken while the node is a virtual ground,
+is the same at every input level. The settle bench prints tau_ns, the time constant fitted where
+the error lies between 1 % and 0.001 % of the step.
+
+Distortion from the ADC switch away from tt
+-------------------------------------------
+
+With the larger output load the thd bench gave -74.8 dBc at ff_cold and -78.8 dBc at ff_hot while
+the output itself, read before Sadc opened, stayed at -103 dBc. The half-size dummies cancel the
+opening kick of Sadc only where the channel charge splits evenly, and that split now moves with
+the corner: at ff_cold a quarter-size dummy was best, at tt a half-size one. Sadc and its dummies
+are now half the first cut's size (2.8 kohm worst case, 2.8 ns with the ADC capacitor), which
+halves the kick everywhere: -85.5 dBc at ff_cold and -114 dBc at tt.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 (headroom, range, stability and start-up at the worst corner, with real loads, and the CPU time
 of the longest run). The table keeps each fault that could be shown, the fix taken and the
 bench or run that covers it. Cases 12 and 13 came from a second reading of the plan against the
-specification.
+specification, and cases 14 to 18 from a review of the first cut, whose reviewer probed its
+operating points at every corner.
 
 Where a cover names a bench, it is a bench of ``signoff/notaboost.toml`` and is judged at every
 corner of that configuration unless its row names fewer.
@@ -24,15 +25,15 @@ corner of that configuration unless its row names fewer.
        leave the loops open at DC. A 140 uV error on yp - yn times 1e5 rails the outputs, so
        every margin, noise figure and gain would be taken at a railed point.
      - high
-     - Capacitive-only nodes get the circuit's own DC law. An inductor lies across each Cf,
-       and vctl is tied through one to the output common mode plus vbcm - vcm. The inductors
-       are 1 kH rather than 1 GH, for the reasons in the design notes. Every
-       loop bench and the noise bench compare their operating point with the outputs of their
-       own clocked transient and fail beyond 10 mV. The DC gain is read from a DC sweep under
-       the same law, which fails if the outputs leave their set level by 10 mV or the common
-       mode leaves vcm by 50 mV.
+     - Capacitive-only nodes get the circuit's own DC law: Cf is held at zero and vctl at the
+       output common mode plus vbcm - vcm, each by a transconductance behind a lowpass that is
+       open in every small-signal run and in the transient. Every loop bench and the noise bench
+       compare their operating point with the outputs of their own clocked transient and fail
+       beyond 10 mV, and fail where a held-phase operating point fell back on ngspice's transient
+       method. The DC gain is read from a DC sweep under the same law, which fails if the outputs
+       leave their set level by 10 mV or the common mode leaves vcm by 50 mV.
      - loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm and noise (``opcheck_mv``),
-       dcgain (``placement_mv``, ``cm_shift_mv``)
+       dcgain and headroom (``placement_mv``), dcgain (``cm_shift_mv``)
    * - 2
      - At 85 C with bcs capacitors the noise reaches 84 to 88 uV against 85 uV once the Cf
        reset noise, the p1 noise held on Cin and a realistic gamma NF are counted.
@@ -69,8 +70,8 @@ corner of that configuration unless its row names fewer.
      - The startup bench first requires sample 40 to show a working stage (gain 3.98 to 4.02
        from samples 39 and 40, output common mode within 50 mV of vcm) and otherwise reports
        sample 20 against four times its input.
-     - startup (``working``, ``gain_late``, ``cm_error_late_mv``); a planted stuck-booster
-       case is not built yet and is listed in signoff/pending
+     - startup (``working``, ``gain_late``, ``cm_error_late_mv``), and the planted fault
+       tests/faults/boostn_stuck.patch, whose booster common-mode loop turns positive
    * - 7
      - The slewing budget ignored the ADC capacitor starting at the opposite full scale.
      - medium
@@ -80,8 +81,9 @@ corner of that configuration unless its row names fewer.
    * - 8
      - A THD record that starts before the SC CMFB has settled drifts in common mode.
      - medium
-     - The thd bench warms up for 20 periods and fails if the output common mode held on the
-       ADC capacitors moves by more than 10 mV over the record.
+     - The thd bench starts from a settled common mode held by the dc law at its operating point,
+       warms up for 6 periods, and fails if the output common mode held on the ADC capacitors
+       moves by more than 10 mV over the record.
      - thd (``cm_drift_mv``)
    * - 9
      - vcm present before VDD forward-biases the p+ diffusions of the switches at vcm.
@@ -105,10 +107,12 @@ corner of that configuration unless its row names fewer.
        on gcnp and gcnn halve the booster bandwidth towards the closed loop, and its doublet
        slows settling while every row still passes, since extraction cannot change DC gain.
      - high
-     - Once the core is drawn, its configuration of kind analog gets a settle bench of its
-       own on the extracted core with the schematic bias and sampler, held to 0.025 % at
-       200 ns at all five corners.
-     - not built yet: listed as ``core-settle`` in signoff/pending
+     - The core is drawn and listed with its layout in signoff/notaboost.toml, so the settle
+       bench itself runs on the extracted core with the schematic bias and sampler and is held
+       to 0.025 % at 200 ns at all five corners.
+     - settle, dcgain, thd, noise and startup in signoff/notaboost.toml simulate the extracted
+       core with the schematic bias and sampler at all five corners; signoff/core.toml holds the
+       extracted core's own dc gain
    * - 13
      - Gain and THD read from the output while Sadc is closed do not see the charge that Sadc
        injects into the ADC capacitor when it opens, which is what the converter samples.
@@ -117,3 +121,42 @@ corner of that configuration unless its row names fewer.
        Sadc is fully open and before the next p2. The settling error at 200 ns is still read
        while Sadc is closed, against the final value of the long phase.
      - settle, thd
+   * - 14
+     - The cascode gate levels came from weak diodes that do not track temperature. At ss_hot the
+       pmos cascodes were in triode at +/-1 V output and boostp kept no margin on its output
+       cascodes, so the dc gain fell from 125.5 dB at 0 V to 116.3 dB at +/-1 V, and no row could
+       show why.
+     - high
+     - The folding-node and cascode-source levels come from 10 uA through rppd under diodes at the
+       cascodes' density; both boosters hold their folding nodes with a diode on a triode device;
+       the pmos cascodes, top sources and tail were widened to fit the rppd spread.
+     - headroom (``cascode_mv``, ``boost_out_mv``, ``boost_tail_mv``), held by the project's own
+       row ``headroom`` to 100 mV at every corner, and at the crossings
+   * - 15
+     - Noise at 85 C with bcs capacitors missed by 4 to 5 uV (89.4 uV at ff_hot), because the sinks
+       and top sources raised the ota noise factor and boostn, Sxy and Sbb added noise of their own.
+     - high
+     - A circuit change: 1.5 times the ota current with Cx at 2.0 pF and Cc at 0.3 pF, 2 um sinks
+       and top sources, a wider input pair, lower-noise boosters, and Sxy and Sbb four times
+       wider. The estimate of each term is unchanged.
+     - noise on the extracted core at every corner, and at ss_bcs_hot among the crossings
+   * - 16
+     - The settle bench measured its long phase while the switched-capacitor cmfb was still
+       pulling the outputs in from an .ic of vctl.
+     - medium
+     - The operating point holds vctl at its law through a lowpass transconductance that the
+       transient leaves constant, so the stage starts settled; settle fails when the long phase's
+       common mode is more than 10 mV from the level of the period before it.
+     - settle (``cm_error_mv``)
+   * - 17
+     - The closed loop was slower than the loop gain's crossover predicted, because the
+       resistance of Sxy and Sbb adds R Cs to the time constant.
+     - medium
+     - Recorded with the project's own runs in the design notes; Sxy and Sbb are four times wider,
+       and settle prints its fitted time constant for the model.
+     - settle (``tau_ns``)
+   * - 18
+     - Settling to 0.01 % at 150 ns missed at ss_hot (0.017 %).
+     - low
+     - Follows from case 17.
+     - settle (``error_stretch_pct``), the settling_stretch row
