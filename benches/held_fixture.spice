@@ -6,11 +6,7 @@
 * the bottom plates float in p2 with only junction leakage on them, and without a shunt the
 * sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead;
 * 10 Gohm rather than 1 Tohm, because Newton still failed at several corners with 1 Tohm
-* reltol 1e-3 instead of the configuration's 1e-4 for these decks alone: with 1e-4, Newton on the
-* held phase failed at ff_cold in the amplification-phase loop bench while 1e-3 converged in all six
-* held-phase decks at all eleven corners and crossings; the ac runs are linear, and the opcheck holds
-* the operating point to the transient within 10 mV
-.option method=gear rshunt=1e10 reltol=1e-3
+.option method=gear rshunt=1e10
 
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
@@ -45,9 +41,10 @@ xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
 * dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm.
-* Each law is a 1 S transconductance fed through a 1 Gohm, 1 F lowpass, so it holds at dc and is
+* Each law is a 1 S transconductance fed through a 1 ohm, 1 GF lowpass, so it holds at dc and is
 * open in every small-signal run and in the 5 us transient. Inductors in its place stopped the
-* operating point at the cold corners.
+* operating point at the cold corners, and a 1 Gohm, 1 F lowpass left held-phase operating points
+* failing at ff_cold and fs_cold, where the 1 ohm one converged at every corner and crossing.
 * the outputs and summing nodes are seeded at vcm, because a cold operating point can settle on
 * a state with the outputs 200 mV low in the sampling phase
 .nodeset v(outp)=1.5 v(outn)=1.5 v(yap)=1.5 v(yan)=1.5 v(ybp)=1.5 v(ybn)=1.5
@@ -55,12 +52,12 @@ ecm cmlaw 0 vol='(v(outp)+v(outn))/2+v(vbcm)-v(vcm)'
 elawcfp lawcfp 0 outp yap 1
 elawcfn lawcfn 0 outn yan 1
 elawcm lawcm 0 cmlaw vca 1
-rlawcfp lawcfp slowcfp 1e9 noisy=0
-rlawcfn lawcfn slowcfn 1e9 noisy=0
-rlawcm lawcm slowcm 1e9 noisy=0
-clawcfp slowcfp 0 1
-clawcfn slowcfn 0 1
-clawcm slowcm 0 1
+rlawcfp lawcfp slowcfp 1 noisy=0
+rlawcfn lawcfn slowcfn 1 noisy=0
+rlawcm lawcm slowcm 1 noisy=0
+clawcfp slowcfp 0 1e9
+clawcfn slowcfn 0 1e9
+clawcm slowcm 0 1e9
 glawcfp 0 yap slowcfp 0 1
 glawcfn 0 yan slowcfn 0 1
 glawcm 0 vca slowcm 0 1

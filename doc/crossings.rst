@@ -1,9 +1,11 @@
 Crossings
 =========
 
-Written by crossings/run.py from ``make crossings`` on commit e9196ca. Each block's
-shortest bench was run once at each crossing with ``signoff sim`` and no mismatch; the core is
-extracted, the bias and the sampler are schematics.
+Written by crossings/run.py from ``make crossings`` on commit 48d1b9d. Each block's
+shortest bench was run once at each crossing with ``signoff sim`` and no mismatch. The dcgain,
+noise, settle and startup benches simulate the extracted core with the schematics of the bias
+and the sampler; headroom and the loop benches, which reach inside the core, simulate its
+blocks' schematics.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +102,9 @@ extracted, the bias and the sampler are schematics.
      - met on the schematic
    * - pm_amplification
      - fs_cold
-     - 92.41 deg
-     - at least 60
-     - met on the schematic
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 13 more; see build/signoff/crossings.sim.loop_amp/spec/loop_amp/fs_cold/run.log
    * - pm_sampling
      - ss_bcs_hot
      - 76.6 deg
@@ -185,14 +187,14 @@ extracted, the bias and the sampler are schematics.
      - met on the schematic
    * - pm_boost_n
      - fs_cold
-     - 78.77 deg
-     - at least 55
-     - met on the schematic
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/crossings.sim.loop_boostn/spec/loop_boostn/fs_cold/run.log
    * - pm_boost_n_cm
      - fs_cold
-     - 71.69 deg
-     - at least 45
-     - met on the schematic
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/crossings.sim.loop_boostn/spec/loop_boostn/fs_cold/run.log
    * - pm_boost_p
      - ss_bcs_hot
      - 81.68 deg
@@ -243,11 +245,16 @@ extracted, the bias and the sampler are schematics.
      - 75.48 deg
      - at least 45
      - met on the schematic
-   * - loop_boostp
+   * - pm_boost_p
      - fs_cold
-     - no figure
-     - 
-     - the bench did not run: Not a sign-off. Schematic of bias, ota, boostn, boostp, cmfb and 1 more; runs in build/signoff/crossings.sim.loop_boostp/spec
+     - 79.72 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_cm
+     - fs_cold
+     - 74.27 deg
+     - at least 45
+     - met on the schematic
    * - pm_cmfb
      - ss_bcs_hot
      - 86.7 deg
@@ -275,37 +282,37 @@ extracted, the bias and the sampler are schematics.
      - met on the schematic
    * - pm_cmfb
      - fs_cold
-     - 87.07 deg
-     - at least 45
-     - met on the schematic
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 12 more; see build/signoff/crossings.sim.loop_cm/spec/loop_cm/fs_cold/run.log
    * - noise
      - ss_bcs_hot
-     - 79.55 uV
+     - 77.31 uV
      - at most 85
      - met on the schematic
    * - noise
      - ff_wcs_cold
-     - 57.74 uV
+     - 56.06 uV
      - at most 85
      - met on the schematic
    * - noise
      - sf_hot
-     - 74.96 uV
+     - 72.95 uV
      - at most 85
      - met on the schematic
    * - noise
      - sf_cold
-     - 60.48 uV
+     - 58.7 uV
      - at most 85
      - met on the schematic
    * - noise
      - fs_hot
-     - 75.12 uV
+     - 73.12 uV
      - at most 85
      - met on the schematic
    * - noise
      - fs_cold
-     - 60.65 uV
+     - 58.87 uV
      - at most 85
      - met on the schematic
    * - function_tt

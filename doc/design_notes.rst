@@ -190,16 +190,17 @@ With both changes all 22 held-phase operating points converged directly. The loo
 line before their held-phase operating points, and the post script fails if ngspice fell back on
 its transient method after it.
 
-That count held for the runs of that day only. A scratch matrix of the six held-phase decks (the
-five loop benches and noise) at the eleven corners and crossings, run with ngspice on the decks that
-``signoff sim`` wrote, found the amplification-phase operating point of loop_amp at ff_cold falling
-back again, where it came out with the outputs at 0.05 V and vctl at 4.2 V. Larger gmin and source
-step counts, a longer iteration limit and tighter abstol or vntol did not mend it; a relative
-tolerance of 1e-3 or 3e-4 did. The cause is the tolerance: at 1e-4 Newton on the held circuit, whose
-booster and common-mode loops multiply the main loop's gain, stalls short of convergence at the
-strongest corner. The shared fixture of the held-phase decks now sets reltol 1e-3 for them alone,
-the SPICE default, and the same matrix then converged directly in all 66 runs with the operating
-point within 3.1 mV of the transient. The phase margins moved by less than 0.1 degree at tt.
+That count held for the runs of that day only. The crossings run of commit 48d1b9d found the
+held-phase operating points of loop_amp, loop_boostn and loop_cm at fs_cold failing, source
+stepping included, and a scratch run of loop_amp at ff_cold had found the outputs at 0.05 V and
+vctl at 4.2 V after a fall-back. A relative tolerance of 1e-3 mended one corner and broke another,
+and larger gmin or source step counts mended single cases only. The cause lay in the law: single
+operating points of the held loop_amp deck at fs_cold converged directly without the laws, and with them
+only where the law's lowpass was rebuilt from 1 ohm and 1 GF instead of 1 Gohm and 1 F, the same
+time constant with a resistor that no node shunt comes near. With that lowpass, scratch runs of
+the six held-phase decks (the five loop benches and noise, on the decks that ``signoff sim`` wrote,
+with the configuration's reltol of 1e-4) at the eleven corners and crossings converged in all 66
+held-phase runs without a fall-back, each within 3.2 mV of its transient.
 
 The noise bench had used that fixture with the stage opened at every loop, so its figures were the
 schematic's. It now instantiates the core whole, with only the main loop cut between the sampler's
@@ -208,9 +209,8 @@ extraction. On the extraction the ota's input capacitance that the bench measure
 phase is 0.39 pF against 0.49 pF for the schematic core in the same deck; the cause was not found
 (one input finger alone has the same gate capacitance with the extracted diffusion areas as with
 the kit's defaults), and the sampling-phase term it scales is 10 of the 67 uV, so the schematic's
-value would add 0.8 uV at tt. The noise is 66.9 uV at tt and 77.5 uV at the worst corner, ff_hot (scratch runs of the noise bench at
-the eleven corners and crossings on the extraction of the layout script's core, on top of commit
-e9196ca).
+value would add 0.8 uV at tt. The noise is 66.9 uV at tt and 77.4 uV at the worst corner, ff_hot
+(the same scratch runs, on the extraction of the layout script's core).
 
 Gain and headroom benches near 0 V
 ----------------------------------

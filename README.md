@@ -20,7 +20,7 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
                                                  ┌─┴───────────┴─┐      p2e (TG)
                           iref ──▶ bias ──▶      │  ota  + boostn │── outp ─┬─o/o── adcp ──|1p ADC|
                                   vbias[..]      │       + boostp │── outn ─┼─o/o── adcn ──|1p ADC|
-                                                 │  cmfb (SC)     │        Cx 0.5p a side
+                                                 │  cmfb (SC)     │        Cx 2p a side
                                                  └────────────────┘
  (the n side mirrors the p side; yp drives the ota input inn, yn drives inp)
 ```
@@ -86,32 +86,68 @@ before the input switch opens, and the ADC switch opens before Sxy and Sbb distu
 | boostn | cells/boostn.spice | PMOS-input folded-cascode booster of the NMOS cascodes, with its own CMFB |
 | boostp | cells/boostp.spice | NMOS-input folded-cascode booster of the PMOS cascodes, with its own CMFB |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback, refreshed in p1 |
-| bias | cells/bias.spice | wide-swing cascode bias generator fed by iref |
+| bias | cells/bias.spice | cascode bias generator fed by iref, with the replicas that set the cascode levels |
 | sampler | cells/sampler.spice | Cs, Cf, Cx, the switches and the ADC transmission gates |
-| core | cells/core.spice | ota, boostn, boostp and cmfb connected |
+| core | cells/core.spice | ota, boostn, boostp and cmfb connected; drawn by layout/core.py |
 | stage | cells/stage.spice | core, bias and sampler connected |
 
-The design choices and every failure met on the way are in doc/design_notes.rst, and the review
-of the plan, with the bench that covers each finding, in doc/design_review.rst.
+The core is drawn by layout/core.py, a KLayout script that places the kit's PCells and wires
+them (75.5 x 257.1 um): the input pair is common-centroid in two cross-coupled rows with dummies
+at both ends and its own guard ring, the matched sinks, sources and cascodes are interdigitated,
+and the CMFB capacitors are unit-matched. `make layout` writes build/gds/core.gds, which is never
+committed; doc/core_layout.png is its picture, drawn by layout/png.py. The bias generator and the
+sampler are not drawn yet.
+
+The design choices and every failure met on the way are in doc/design_notes.rst, the review of
+the plan and of the first cut, with the bench that covers each finding, in doc/design_review.rst,
+and the runs at the crossings beyond the five corners in doc/crossings.rst.
 
 ## Verification
 
 The benches in benches/ are plain ngspice decks. Their post scripts turn the waveforms into
 figures with the measurement package `notaboost` (THD of a coherent record, settling error and
-time, supply current, loop gain by Tian's method, phase margin, DC transfer gain), which is
-tested by `make test`.
+time, fitted time constant, supply current, loop gain by Tian's method, phase margin, DC transfer
+gain), which is tested by `make test`.
+
+| Bench | What it runs | View of the core |
+|---|---|---|
+| settle | full-scale steps, one long amplification phase, offset at zero input | extracted |
+| thd | a coherent 2 Vpp tone through the clocked stage | extracted |
+| dcgain | DC sweep of the output level under the DC law of the capacitive nodes | extracted |
+| noise | kT/C of Cs and Cf and .noise in both held phases, with the main loop cut outside the core | extracted |
+| startup | a supply ramp, then the 20th sample | extracted |
+| headroom | vds - vdsat of the cascodes, booster outputs and booster tails at -1, 0 and +1 V | schematic |
+| loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic |
+
+The benches that instantiate the core whole get its extraction (capacitances, from signoff's
+extraction of build/gds/core.gds); headroom and the loop benches reach inside the core and use
+its blocks' schematics, as do the bias generator and the sampler in every bench. The DC gain
+is read with a 10 Gohm shunt on every node, which the operating point needs at the cold corners,
+so it is a lower bound, 2 to 6 dB below the unloaded gain.
 
 The stage is signed off by `signoff`, a tool that the project needs and that is installed on the
-machine, not part of this repository. `signoff run signoff/notaboost.toml` simulates every bench
-at the five corners and under mismatch and holds each figure to the specification. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. What is not met yet is listed in
-signoff/pending, which CI prints.
+machine, not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. There are two configurations:
+
+| Configuration | What it judges |
+|---|---|
+| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the planted boostn faults |
+| signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
+
+What is not met yet is listed in signoff/pending, which CI prints.
+
+The project's own layout checks in rules/ measure two kit rules that the core must keep: LU.b
+(every N+ area outside a well within 20 um of a substrate tie) and the space beside wide metal
+lines. Their tests type out small layouts that must pass and fail each rule.
 
 | Command | Action |
 |---|---|
-| `make` | settle bench of the whole stage at tt, figures printed |
-| `make test` | tests of the measurement package |
-| `make check` | everything CI runs: build, tests, `signoff run` on every configuration, the pending list |
+| `make` | the core's layout, then the settle bench of the whole stage at tt, figures printed |
+| `make layout` | build/gds/core.gds from layout/core.py |
+| `make test` | tests of the measurement package and of the layout checks |
+| `make rules` | the layout checks on build/gds/core.gds |
+| `make check` | everything CI runs: layout, tests, layout checks, `signoff run` on every configuration, the pending list |
+| `make crossings` | each block's shortest bench at the six crossings of crossings/crossings.toml, outside CI; writes doc/crossings.rst |
 
 CI runs `.ci/run`, which installs the Python packages it uses and calls `make check`. It needs
-ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` on the path.
+ngspice, KLayout's Python module, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` on the path.
