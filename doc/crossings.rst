@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Written by crossings/run.py from ``make crossings`` on commit 48d1b9d. Each block's
+Written by crossings/run.py from ``make crossings`` on commit b5b27e7. Each block's
 shortest bench was run once at each crossing with ``signoff sim`` and no mismatch. The dcgain,
 noise, settle and startup benches simulate the extracted core with the schematics of the bias
 and the sampler; headroom and the loop benches, which reach inside the core, simulate its
@@ -102,9 +102,9 @@ blocks' schematics.
      - met on the schematic
    * - pm_amplification
      - fs_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 13 more; see build/signoff/crossings.sim.loop_amp/spec/loop_amp/fs_cold/run.log
+     - 92.41 deg
+     - at least 60
+     - met on the schematic
    * - pm_sampling
      - ss_bcs_hot
      - 76.6 deg
@@ -187,14 +187,14 @@ blocks' schematics.
      - met on the schematic
    * - pm_boost_n
      - fs_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/crossings.sim.loop_boostn/spec/loop_boostn/fs_cold/run.log
+     - 78.77 deg
+     - at least 55
+     - met on the schematic
    * - pm_boost_n_cm
      - fs_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/crossings.sim.loop_boostn/spec/loop_boostn/fs_cold/run.log
+     - 71.69 deg
+     - at least 45
+     - met on the schematic
    * - pm_boost_p
      - ss_bcs_hot
      - 81.68 deg
@@ -282,9 +282,9 @@ blocks' schematics.
      - met on the schematic
    * - pm_cmfb
      - fs_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at fs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 12 more; see build/signoff/crossings.sim.loop_cm/spec/loop_cm/fs_cold/run.log
+     - 87.07 deg
+     - at least 45
+     - met on the schematic
    * - noise
      - ss_bcs_hot
      - 77.31 uV
