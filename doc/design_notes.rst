@@ -303,3 +303,13 @@ opening kick of Sadc only where the channel charge splits evenly, and that split
 the corner: at ff_cold a quarter-size dummy was best, at tt a half-size one. Sadc and its dummies
 are now half the first cut's size (2.8 kohm worst case, 2.8 ns with the ADC capacitor), which
 halves the kick everywhere: -85.5 dBc at ff_cold and -114 dBc at tt.
+
+Layout builds that broke each other
+-----------------------------------
+
+The clean-clone CI run of commit afd19e6 ended in SIGNOFF FAIL on its faults check: the build of the
+stuck-booster fault (``make layout`` in a copy of the project) stopped in the import of the kit's
+PCell library, which writes fixed names such as ``ptap1_code_pre.py`` into the temporary folder and
+deletes them, while the crossed-booster fault's build ran the same import at the same time. Every
+spec row of that run was met. layout/core.py now gives the library a temporary folder of its own
+for each run, and four layouts drawn at once came out identical to one drawn alone.

@@ -1,10 +1,18 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 from pathlib import Path
 
 tech = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [tech, tech + "/pycell4klayout-api/source/python"]
+# the kit's PCell library writes and deletes fixed names such as ptap1_code_pre.py in the temporary
+# folder while it loads, so two layouts drawn at once (the fault builds) broke each other's import;
+# each run gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="core-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
