@@ -27,36 +27,52 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 
 ## Results
 
-The table is the spec/table.md of the `signoff run signoff/notaboost.toml` that `.ci/run` made
-on a clean clone of commit 87483f9, over the five corners and the mismatch samples. Every figure
-comes from the schematic, since nothing is drawn yet. The verdict of that run was SIGNOFF OPEN:
-the noise at ff_hot and the two model rows are open, and are listed in signoff/pending with the
-parts not built yet.
+The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
+made on a clean clone of commit 209fcf1 (18.7 minutes on 8 cores), over the five corners and the
+mismatch samples. The verdicts of that run were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
+for signoff/notaboost.toml, whose only open rows are the two rows of the model, which is not built
+yet; both are listed in signoff/pending with the parts not built yet.
+
+signoff labels the stage's rows "on the schematic" because the bias generator and the sampler are
+not drawn. The core in them is the extraction of the drawn core wherever a bench instantiates it
+whole: the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD and noise
+rows come from the extracted core with the schematics of the bias generator and, where the bench
+has one, the sampler. The
+phase margins and the headroom row come from the schematics of the core's blocks, because their
+benches reach inside the core. The last row is the project's own, not the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9999 |  | tt | 3.9999 | 3.9999 | met on the schematic |
-| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9995 |  | ff_hot | 3.9995 | 4 | met on the schematic |
-| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 4.002 |  | tt sample 8 | 3.9989 | 4.002 | met on the schematic |
-| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000545 | % | ss_hot | 1e-05 | 0.000545 | met on the schematic |
-| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.017066 | % | ss_hot | 7.2e-05 | 0.017066 | missed on the schematic (stretch) |
-| supply current including the reference | at most 1.2 | 0.7711 | mA | tt | 0.7711 | 0.7711 | met on the schematic |
-| untrimmed differential output offset, one sigma | no limit | 14.845 | mV | tt, sigma of 8 samples | 14.845 | 14.845 | measured on the schematic (stretch) |
-| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 116.2 | dB | ss_hot | 116.2 | 122.31 | met on the schematic |
-| main loop phase margin, amplification phase | at least 60 | 95.04 | deg | ff_cold | 95.04 | 109.44 | met on the schematic |
-| main loop phase margin, sampling-phase reset | at least 50 | 75.55 | deg | ff_hot | 75.55 | 77.41 | met on the schematic |
-| NMOS-cascode booster loop phase margin | at least 55 | 80.27 | deg | ff_cold | 80.27 | 81.24 | met on the schematic |
-| PMOS-cascode booster loop phase margin | at least 55 | 79.3 | deg | ff_cold | 79.3 | 82.08 | met on the schematic |
-| main common-mode loop phase margin, worse of both phases | at least 45 | 86.86 | deg | tt | 86.86 | 87.47 | met on the schematic |
-| NMOS-cascode booster common-mode loop phase margin | at least 45 | 64.6 | deg | ff_hot | 64.6 | 66.8 | met on the schematic |
-| PMOS-cascode booster common-mode loop phase margin | at least 45 | 70.05 | deg | ff_cold | 70.05 | 74.3 | met on the schematic |
-| error of the 20th sample after a supply ramp | at most 0.025 | 0.0005 | % | ss_cold | 0 | 0.0005 | met on the schematic |
-| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -89.18 | dBc | ff_cold | -109.39 | -89.18 | met on the schematic |
-| THD under mismatch | at most -70 | -86.39 | dBc | tt sample 3 | -91.76 | -86.39 | met on the schematic |
-| THD at the typical corner | at most -80 | -92.13 | dBc | tt | -92.13 | -92.13 | met on the schematic (stretch) |
-| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 89.43 | uV | ff_hot | 65.72 | 89.43 | missed on the schematic |
+| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9994 |  | tt | 3.9994 | 3.9994 | met on the schematic |
+| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9985 |  | ff_cold | 3.9985 | 3.9995 | met on the schematic |
+| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.9982 |  | tt sample 2 | 3.9982 | 4.0013 | met on the schematic |
+| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000706 | % | ss_hot | 0.00036 | 0.000706 | met on the schematic |
+| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.008114 | % | ss_hot | 0.000441 | 0.008114 | met on the schematic (stretch) |
+| supply current including the reference | at most 1.2 | 1.0282 | mA | tt | 1.0282 | 1.0282 | met on the schematic |
+| untrimmed differential output offset, one sigma | no limit | 4.1118 | mV | tt, sigma of 8 samples | 4.1118 | 4.1118 | measured on the schematic (stretch) |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 121.84 | dB | ff_cold | 121.84 | 130.53 | met on the schematic |
+| main loop phase margin, amplification phase | at least 60 | 91.06 | deg | ff_cold | 91.06 | 94.43 | met on the schematic |
+| main loop phase margin, sampling-phase reset | at least 50 | 77.94 | deg | ff_hot | 77.94 | 80.69 | met on the schematic |
+| NMOS-cascode booster loop phase margin | at least 55 | 77.53 | deg | ff_hot | 77.53 | 79.19 | met on the schematic |
+| PMOS-cascode booster loop phase margin | at least 55 | 79.74 | deg | ss_cold | 79.74 | 81.9 | met on the schematic |
+| main common-mode loop phase margin, worse of both phases | at least 45 | 86.69 | deg | ss_hot | 86.69 | 87.57 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin | at least 45 | 70.78 | deg | ff_cold | 70.78 | 73.95 | met on the schematic |
+| PMOS-cascode booster common-mode loop phase margin | at least 45 | 73.7 | deg | ff_cold | 73.7 | 75.91 | met on the schematic |
+| error of the 20th sample after a supply ramp | at most 0.025 | 0.00042 | % | ss_cold | 2e-05 | 0.00042 | met on the schematic |
+| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -85.61 | dBc | ff_cold | -109.69 | -85.61 | met on the schematic |
+| THD under mismatch | at most -70 | -93.92 | dBc | tt sample 5 | -109.54 | -93.92 | met on the schematic |
+| THD at the typical corner | at most -80 | -109.69 | dBc | tt | -109.69 | -109.69 | met on the schematic (stretch) |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.44 | uV | ff_hot | 55.91 | 77.44 | met on the schematic |
 | dynamic range on the model, 4096-point spectrum | at least 66 |  | dB |  |  |  | not measured |
 | model settling time to 0.025% against the transistors | at most 10 |  | % |  |  |  | not measured |
+| least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 139.7 | mV | ss_hot | 139.7 | 336.5 | met on the schematic |
+
+The drawn core on its own (signoff/core.toml): zero DRC errors, an LVS match, capacitance
+extraction, and this row on the extraction with the schematic bias generator.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| open-loop DC gain of the extracted core, worst of -1, 0 and +1 V differential output | at least 86 | 121.84 | dB | ff_cold | 121.84 | 130.53 | met |
 
 ## Pins
 
