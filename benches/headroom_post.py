@@ -10,8 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from notaboost import MeasureError
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+# the dc law is the dcgain bench's, and so is the window in which it must place the outputs
+from dcgain_post import PLACEMENT_WINDOW
+
 LEVELS = (-1.0, 0.0, 1.0)
-PLACEMENT_WINDOW = 0.010
 
 # groups held to the row, then groups that are only printed
 GROUPS = {

@@ -27,13 +27,7 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
-* start from a settled common mode: the operating point holds vctl at its refresh level against vcm
-* through a 1 S transconductance behind a 1 Gohm, 1 F lowpass, which stays open for the transient
-ecm cmlaw 0 vol='(v(xstage.outp)+v(xstage.outn))/2+v(xstage.vbcm)-v(vcm)'
-elawcm lawcm 0 cmlaw xstage.vctl 1
-rlawcm lawcm slowcm 1e9
-clawcm slowcm 0 1
-glawcm 0 xstage.vctl slowcm 0 1
+.include stage_cm_law.spice
 
 .control
 save v(adcp) v(adcn) v(xstage.outp) v(xstage.outn) v(p1) v(p2) v(p2e) v(svinp) v(svinn) i(vsup)

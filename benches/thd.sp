@@ -40,12 +40,8 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
-* start from a settled common mode, as in the settle bench, so that 6 periods of warm-up are enough
-ecm cmlaw 0 vol='(v(xstage.outp)+v(xstage.outn))/2+v(xstage.vbcm)-v(vcm)'
-elawcm lawcm 0 cmlaw xstage.vctl 1
-rlawcm lawcm slowcm 1e9
-clawcm slowcm 0 1
-glawcm 0 xstage.vctl slowcm 0 1
+* 6 periods of warm-up are enough because the stage starts from a settled common mode
+.include stage_cm_law.spice
 
 .control
 save adcp adcn p2
