@@ -28,7 +28,7 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 ## Results
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
-made on a clean clone of commit 209fcf1 (18.7 minutes on 8 cores), over the five corners and the
+made on a clean clone of commit bb02bb5 (21.3 minutes on 8 cores), over the five corners and the
 mismatch samples. The verdicts of that run were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
 for signoff/notaboost.toml, whose only open rows are the two rows of the model, which is not built
 yet; both are listed in signoff/pending with the parts not built yet.
