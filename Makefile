@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS ?= build/gds/core.gds
 
-.PHONY: all stage test check build layout rules signoff pending crossings clean
+.PHONY: all stage test check build layout rules signoff pending crossings datasheet clean
 
 all: stage
 
@@ -46,6 +46,10 @@ pending:
 # writes doc/crossings.rst and fails where a row is missed
 crossings: layout
 	$(PYTHON) crossings/run.py
+
+# tables and curves of doc/datasheet.rst from the stage's last signoff run
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/notaboost
 
 clean:
 	rm -rf build

@@ -19,23 +19,38 @@ PLACEMENT_WINDOW = 0.010
 CM_WINDOW = 0.050
 
 
-def main():
-    wave = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "dcgain.dat", ["vout", "vin", "vcmo"])
+def transfer(folder):
+    """Output and input of the dc transfer curve, and how far the outputs lie from where the
+    dc law puts them; raises where they lie outside their windows."""
+    wave = read_wrdata(folder / "dcgain.dat", ["vout", "vin", "vcmo"])
     setting = list(wave.values())[0]
     output, input, common = wave["vout"], wave["vin"], wave["vcmo"]
-
     placed = float(np.max(np.abs(output - setting)))
     shifted = float(np.max(np.abs(common - VCM)))
-    print(f"placement_mv = {placed * 1e3:.3f}")
-    print(f"cm_shift_mv = {shifted * 1e3:.2f}")
     if placed > PLACEMENT_WINDOW or shifted > CM_WINDOW:
-        raise MeasureError("the outputs are not where the dc law puts them")
+        raise MeasureError(f"the outputs are not where the dc law puts them "
+                           f"({placed * 1e3:.3f} mV, common mode {shifted * 1e3:.2f} mV)")
+    return output, input, placed, shifted
+
+
+def gain_at(output, input, level):
+    gain = transfer_gain(output, input, level, SPAN)
+    if gain <= 0:
+        raise MeasureError(f"gain of {gain:g} at {level} V: the loop is not negative")
+    return gain
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    wave = read_wrdata(folder / "dcgain.dat", ["vout", "vin", "vcmo"])
+    setting = list(wave.values())[0]
+    print(f"placement_mv = {float(np.max(np.abs(wave['vout'] - setting))) * 1e3:.3f}")
+    print(f"cm_shift_mv = {float(np.max(np.abs(wave['vcmo'] - VCM))) * 1e3:.2f}")
+    output, input, _, _ = transfer(folder)
 
     gains = []
     for name, level in LEVELS.items():
-        gain = transfer_gain(output, input, level, SPAN)
-        if gain <= 0:
-            raise MeasureError(f"gain of {gain:g} at {level} V: the loop is not negative")
+        gain = gain_at(output, input, level)
         gain_db = 20 * math.log10(gain)
         print(f"gain_{name}_db = {gain_db:.2f}")
         gains.append(gain_db)

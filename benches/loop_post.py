@@ -71,6 +71,14 @@ def probe_quantity(table, mode):
     return (vectors[0] - vectors[1]) / 2 if mode == "dm" else (vectors[0] + vectors[1]) / 2
 
 
+def loop_gain(folder, mode, phase):
+    """Frequencies and loop gain of one probe run."""
+    voltage = read_wrdata(folder / f"vinj_{mode}_{phase}.dat")
+    current = read_wrdata(folder / f"iinj_{mode}_{phase}.dat")
+    frequency = list(voltage.values())[0]
+    return frequency, loop_gain_tian(probe_quantity(voltage, mode), probe_quantity(current, mode))
+
+
 def main(modes, phases):
     folder = Path(os.environ["SIGNOFF_DIR"])
     require_operating_point(folder, phases)
@@ -79,11 +87,7 @@ def main(modes, phases):
         label = "cm_" if mode == "cm" else ""
         margins = []
         for phase in phases:
-            voltage = read_wrdata(folder / f"vinj_{mode}_{phase}.dat")
-            current = read_wrdata(folder / f"iinj_{mode}_{phase}.dat")
-            f = list(voltage.values())[0]
-            gain = loop_gain_tian(probe_quantity(voltage, mode), probe_quantity(current, mode))
-            margin, crossover = phase_margin(f, gain)
+            margin, crossover = phase_margin(*loop_gain(folder, mode, phase))
             print(f"{label}pm_{phase}_deg = {margin:.2f}")
             print(f"{label}fc_{phase}_mhz = {crossover / 1e6:.2f}")
             margins.append(margin)

@@ -29,10 +29,8 @@ def terms(kelvin, unit, cin, output_p2, input_p1):
     }
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    require_operating_point(folder, ["p1", "p2"])
-
+def read(folder, celsius):
+    """Capacitor unit, input capacitance and the mean-square terms of one noise run."""
     path = folder / "noise.txt"
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -44,10 +42,14 @@ def main():
     if len(values) != 4 or not all(math.isfinite(value) and value > 0 for value in values):
         raise MeasureError(f"{path}: expected four positive numbers, found '{' '.join(fields)}'")
     unit, cin, output_p2, input_p1 = values
-    # the deck runs at the corner's temperature, which signoff passes on
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    return unit, cin, terms(celsius + 273.15, unit, cin, output_p2, input_p1)
 
-    parts = terms(kelvin, unit, cin, output_p2, input_p1)
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    require_operating_point(folder, ["p1", "p2"])
+    # the deck runs at the corner's temperature, which signoff passes on
+    unit, cin, parts = read(folder, float(os.environ["SIGNOFF_TEMP"]))
     for name, value in parts.items():
         print(f"{name}_uv = {math.sqrt(value) * 1e6:.2f}")
     print(f"cunit_pf = {unit * 1e12:.4f}")

@@ -26,9 +26,8 @@ CM_LIMIT = 0.010
 FIT_BAND = (1e-2, 1e-5)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def figures(folder, vdd):
+    """Figures of one settle run, and the output common-mode error of its long phase."""
     wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(xstage.outp)", "v(xstage.outn)",
                                                "v(p1)", "v(p2)", "v(p2e)", "v(svinp)", "v(svinn)",
                                                "i(vsup)"])
@@ -80,17 +79,30 @@ def main():
     if current <= 0:
         raise MeasureError(f"supply current of {current:g} A flows the wrong way")
 
-    print(f"gain = {gain:.6f}")
-    print(f"final_v = {final:.6f}")
-    print(f"error_pct = {error:.6f}")
-    print(f"error_stretch_pct = {stretch:.6f}")
-    print(f"settle_ns = {settle * 1e9:.2f}")
-    print(f"tau_ns = {tau * 1e9:.3f}")
-    print(f"idd_ma = {current * 1e3:.4f}")
-    print(f"offset_mv = {held[-1] * 1e3:.4f}")
-    print(f"cm_error_mv = {cm_error * 1e3:.3f}")
+    return {
+        "gain": f"{gain:.6f}",
+        "final_v": f"{final:.6f}",
+        "error_pct": f"{error:.6f}",
+        "error_stretch_pct": f"{stretch:.6f}",
+        "settle_ns": f"{settle * 1e9:.2f}",
+        "tau_ns": f"{tau * 1e9:.3f}",
+        "idd_ma": f"{current * 1e3:.4f}",
+        "offset_mv": f"{held[-1] * 1e3:.4f}",
+        "cm_error_mv": f"{cm_error * 1e3:.3f}",
+    }
+
+
+def check_common_mode(values):
+    cm_error = float(values["cm_error_mv"]) / 1e3
     if cm_error > CM_LIMIT:
         raise SystemExit(f"output common mode of the long phase is {cm_error * 1e3:.1f} mV from its settled level")
+
+
+def main():
+    values = figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    check_common_mode(values)
 
 
 if __name__ == "__main__":

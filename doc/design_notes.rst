@@ -313,3 +313,90 @@ PCell library, which writes fixed names such as ``ptap1_code_pre.py`` into the t
 deletes them, while the crossed-booster fault's build ran the same import at the same time. Every
 spec row of that run was met. layout/core.py now gives the library a temporary folder of its own
 for each run, and four layouts drawn at once came out identical to one drawn alone.
+
+Model of the amplification phase
+--------------------------------
+
+notaboost/model.py writes one side of the stage in its amplification phase as node equations:
+Cs behind the resistance of Sxy in series with half of Sbb, the summing node with the core's input
+capacitance and the sampler's parasitics, the output node with its load and the ADC capacitor
+behind Sadc, a transconductor that saturates at the output current of full input overdrive, the
+second pole after it, the open-loop gain against output level as its static input, and a
+conductance branch for each booster doublet. Every phase starts from the sampled charge on Cs,
+the output and summing node at the common mode after the reset, and the ADC capacitor at the
+previous sample. The equations are integrated with Gear's second-order formula at 0.1 ns steps,
+for all 4096 samples of a record at once.
+
+benches/model.py is a command bench. At each corner it simulates, through the corner's header and
+netlist, the blocks that set the parameters, then runs the model and the transistors' own settle
+bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+   * - model_core.spice, the extracted core with the bias generator, amplification phase held,
+       inputs and outputs driven
+     - transconductance (at 100 kHz), second pole (where its phase reaches -45 degrees), input
+       and output capacitance (at 1 MHz), output current at 1 V differential overdrive
+   * - model_sampler.spice, the sampler with every neighbouring node driven
+     - Cs of each side (the current into vcm with one input driven in the sampling phase), Cf of
+       each side, summing-node and output parasitics, the series resistance of Sxy and Sbb (from
+       the real part of the summing-node admittance at 10 MHz), the resistance of Sadc, the
+       capacitor unit that stands for the ADC capacitor
+   * - dcgain.sp
+     - open-loop gain at -1, -0.5, 0, 0.5 and 1 V differential output
+   * - loop_boostn.sp, loop_boostp.sp
+     - each booster's crossover and low-frequency loop gain in the amplification phase
+   * - noise.sp
+     - the four input-referred noise terms
+   * - settle.sp
+     - the transistors' settling time, for agree_pct
+
+The model gives its settling time to 0.025 % for the settle bench's step and the dynamic range of
+a 4096-point record of a full-scale tone (449 cycles) with a seeded noise record of the noise
+terms' total, with the tone and its harmonics 2 to 9 left out of the noise.
+
+Sampling capacitor read with its bottom-plate parasitics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sampler run read Cs from the input admittance in the sampling phase and found 4.204 pF
+at tt, 4.7 % above four units, because the junctions of Sin and Sbb and the wire load on the
+bottom plates were counted as well. That charge never reaches the summing node. Cs is now read as
+the current into vcm through Stop while one input is driven: 4.0166 pF, exactly four units of
+1.0041 pF.
+
+Doublet read from the booster loops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fit of the core's output admittance to a capacitance, a conductance and one doublet term
+g s/(s + wz) failed, because the real part of that admittance turns negative between 1 and
+160 MHz (-5.1 uS at 100 MHz at tt), where the booster loops' excess phase shows. Each doublet's
+zero is now taken at its booster loop's crossover in the amplification phase (95.1 and 92.1 MHz
+at tt), and its conductance as the boosted output conductance gm/A0 times one plus that booster's
+loop gain at 1 kHz (1.59 and 1.03 uS at tt). That credits each booster with the whole output
+conductance, so the tail is an upper bound. It is below 0.4 % of the step and decays with a
+time constant of 1.7 ns, so it is gone long before 100 ns.
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt (``signoff sim signoff/notaboost.toml model --corner tt``) the model settles to 0.025 % in
+99.79 ns against the transistors' 101.51 ns, 1.7 % apart, and the time constant fitted to its
+waveform between 1 % and 0.001 % of the step is 11.2 ns against 11.8 ns. The single-pole
+estimate that the model prints as tau_ns, CLeff/(beta gm) plus R Cs with the ADC capacitor in
+CLeff, is 11.2 ns as well. In the first nanoseconds the model runs ahead (-0.51 V against
+-0.66 V at 1 ns, -0.30 V against -0.38 V at 2 ns), since its switches close at once where the
+bench's clocks ramp over 1 ns, and from 10 ns on the two waveforms lie within 1 % of the step. Its dynamic range is 68.44 dB at tt and 67.17 dB at ff_hot, the
+corner with the most noise.
+
+A Cs unit open on one side
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first planted fault for the model left one Cs unit of the n side on a net of its own. The
+model followed the transistors: its Cs became 3.51 pF and its gain 3.5, and at tt it settled in
+89.13 ns against the transistors' 92.45 ns, 3.6 % apart, so the agreement row did not catch it.
+The model is of one side of a symmetric stage and cannot hold for one whose sides differ, so the
+model bench now measures Cs and Cf on both sides and stops when they differ by more than 1 %.
+Under tests/faults/sampler_cs_open.patch it stops with 28.6 %, and model_agreement has no value.

@@ -77,7 +77,8 @@ corner of that configuration unless its row names fewer.
      - medium
      - The settle bench alternates full-scale inputs, so each amplification phase starts with
        the ADC capacitor at the opposite value.
-     - settle; the model's share is listed in signoff/pending
+     - settle, and the model, whose every amplification phase starts with the ADC capacitor at
+       the previous sample (model_agreement)
    * - 8
      - A THD record that starts before the SC CMFB has settled drifts in common mode.
      - medium
@@ -153,8 +154,9 @@ corner of that configuration unless its row names fewer.
        resistance of Sxy and Sbb adds R Cs to the time constant.
      - medium
      - Recorded with the project's own runs in the design notes; Sxy and Sbb are four times wider,
-       and settle prints its fitted time constant for the model.
-     - settle (``tau_ns``)
+       and the model measures the resistance of Sxy and half of Sbb at each corner and carries it
+       in series with Cs.
+     - settle (``tau_ns``), model (``r_series_ohm``, model_agreement)
    * - 18
      - Settling to 0.01 % at 150 ns missed at ss_hot (0.017 %).
      - low

@@ -59,15 +59,8 @@ def sample_at(t, v, times):
     return float(values) if values.ndim == 0 else values
 
 
-def thd_dbc(samples, cycles):
-    """THD in dBc of a coherently sampled tone.
-
-    ``samples`` holds N samples spanning exactly ``cycles`` periods of the
-    fundamental, with gcd(N, cycles) = 1 and cycles < N/2 (the benches use
-    64 samples and 7 cycles). The DC bin is dropped, and harmonics 2 to 9 are
-    folded into the first Nyquist zone. Harmonics that fold onto the same
-    bin are counted once, because that bin holds their sum.
-    """
+def _coherent(samples, cycles):
+    """Power spectrum of a coherent record and the bins of harmonics 2 to 9."""
     samples = _finite("samples", samples)
     if samples.ndim != 1:
         raise MeasureError("samples must be 1-D")
@@ -99,14 +92,39 @@ def thd_dbc(samples, cycles):
     # the Nyquist bin has no mirror image, so it carries half the weight
     if count % 2 == 0:
         power[count // 2] /= 2
-    fundamental = power[cycles]
-    if fundamental <= 1e-24 * max(power.sum(), np.finfo(float).tiny):
+    if power[cycles] <= 1e-24 * max(power.sum(), np.finfo(float).tiny):
         raise MeasureError("fundamental is zero")
+    return power, cycles, bins
 
+
+def thd_dbc(samples, cycles):
+    """THD in dBc of a coherently sampled tone.
+
+    ``samples`` holds N samples spanning exactly ``cycles`` periods of the
+    fundamental, with gcd(N, cycles) = 1 and cycles < N/2 (the benches use
+    64 samples and 7 cycles). The DC bin is dropped, and harmonics 2 to 9 are
+    folded into the first Nyquist zone. Harmonics that fold onto the same
+    bin are counted once, because that bin holds their sum.
+    """
+    power, cycles, bins = _coherent(samples, cycles)
     distortion = sum(power[index] for index in bins)
     if distortion == 0:
         return -math.inf
-    return float(10 * np.log10(distortion / fundamental))
+    return float(10 * np.log10(distortion / power[cycles]))
+
+
+def snr_db(samples, cycles):
+    """Signal-to-noise ratio in dB of a coherently sampled tone.
+
+    The noise is every bin but DC, the fundamental and harmonics 2 to 9,
+    taken as ``thd_dbc`` takes them, so a full-scale tone gives the
+    dynamic range with the harmonics excluded.
+    """
+    power, cycles, bins = _coherent(samples, cycles)
+    noise = power[1:].sum() - power[cycles] - sum(power[index] for index in bins)
+    if noise <= 0:
+        raise MeasureError("the record holds no noise outside the tone and its harmonics")
+    return float(10 * np.log10(power[cycles] / noise))
 
 
 def _reference(reference):

@@ -15,6 +15,7 @@ from notaboost import (
     sample_at,
     settling_error_pct,
     settling_time,
+    snr_db,
     thd_dbc,
     transfer_gain,
     worst,
@@ -418,3 +419,36 @@ def test_decay_time_constant_rejects_nan():
     v[500] = np.nan
     with pytest.raises(MeasureError):
         decay_time_constant(t, v, 1.0, 20e-9, 120e-9)
+
+
+def test_snr_of_a_tone_in_known_noise():
+    count, cycles, sigma = 4096, 449, 1e-3
+    index = np.arange(count)
+    noise = np.random.default_rng(7).standard_normal(count) * sigma
+    tone = np.sin(2 * np.pi * cycles * index / count)
+    expected = 20 * math.log10((1 / math.sqrt(2)) / sigma)
+    assert snr_db(tone + noise, cycles) == pytest.approx(expected, abs=0.2)
+    # twice the noise costs 6 dB
+    assert snr_db(tone + 2 * noise, cycles) == pytest.approx(expected - 6.02, abs=0.2)
+
+
+def test_snr_leaves_out_harmonics_and_dc():
+    count, cycles = 1024, 31
+    index = np.arange(count)
+    tone = np.sin(2 * np.pi * cycles * index / count)
+    noise = np.random.default_rng(3).standard_normal(count) * 1e-4
+    distorted = tone + 0.01 * np.sin(2 * np.pi * 3 * cycles * index / count) + 0.5 + noise
+    assert snr_db(distorted, cycles) == pytest.approx(snr_db(tone + noise, cycles), abs=0.05)
+
+
+def test_snr_of_a_silent_record_fails():
+    with pytest.raises(MeasureError):
+        snr_db(np.zeros(64), 7)
+
+
+@pytest.mark.parametrize("samples, cycles", [
+    (np.full(64, np.nan), 7), (np.ones((8, 8)), 7), (np.arange(64.0), 8), (np.arange(64.0), 40),
+])
+def test_snr_garbled_record_fails(samples, cycles):
+    with pytest.raises(MeasureError):
+        snr_db(samples, cycles)

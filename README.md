@@ -114,16 +114,27 @@ and the CMFB capacitors are unit-matched. `make layout` writes build/gds/core.gd
 committed; doc/core_layout.png is its picture, drawn by layout/png.py. The bias generator and the
 sampler are not drawn yet.
 
-The design choices and every failure met on the way are in doc/design_notes.rst, the review of
-the plan and of the first cut, with the bench that covers each finding, in doc/design_review.rst,
-and the runs at the crossings beyond the five corners in doc/crossings.rst.
+The reference manual of the stage, with its pins, timing, power-up order, operation and
+characteristics over the corners, is doc/datasheet.rst. The design choices and every failure met
+on the way are in doc/design_notes.rst, the review of the plan and of the first cut, with the
+bench that covers each finding, in doc/design_review.rst, and the runs at the crossings beyond
+the five corners in doc/crossings.rst.
 
 ## Verification
 
 The benches in benches/ are plain ngspice decks. Their post scripts turn the waveforms into
-figures with the measurement package `notaboost` (THD of a coherent record, settling error and
-time, fitted time constant, supply current, loop gain by Tian's method, phase margin, DC transfer
-gain), which is tested by `make test`.
+figures with the measurement package `notaboost` (THD and signal-to-noise ratio of a coherent
+record, settling error and time, fitted time constant, supply current, loop gain by Tian's method,
+phase margin, DC transfer gain), which is tested by `make test`.
+
+The package also holds the model of the stage, notaboost/model.py: one side of the amplification
+phase as node equations, with the static gain error against output level, slewing, the switch
+resistance in series with Cs, the second pole, the booster doublets, the ADC capacitor starting at
+the previous sample, and the noise as kT/C plus the .noise terms. Its tests compare it with the
+closed forms of single-pole, two-pole, doublet and slew-limited settling. The model bench,
+benches/model.py, simulates the blocks that set its parameters at each corner, runs it on a
+4096-point record for the dynamic range, and compares its settling time with the transistors' own
+settle run.
 
 | Bench | What it runs | View of the core |
 |---|---|---|
@@ -132,6 +143,7 @@ gain), which is tested by `make test`.
 | dcgain | DC sweep of the output level under the DC law of the capacitive nodes | extracted |
 | noise | kT/C of Cs and Cf and .noise in both held phases, with the main loop cut outside the core | extracted |
 | startup | a supply ramp, then the 20th sample | extracted |
+| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and settle | extracted core; booster loops on the schematic |
 | headroom | vds - vdsat of the cascodes, booster outputs and booster tails at -1, 0 and +1 V | schematic |
 | loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic |
 
@@ -147,7 +159,7 @@ signed off. There are two configurations:
 
 | Configuration | What it judges |
 |---|---|
-| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the planted boostn faults |
+| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the planted boostn faults and the open Cs unit, which the model must refuse |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
 
 What is not met yet is listed in signoff/pending, which CI prints.
@@ -163,6 +175,7 @@ lines. Their tests type out small layouts that must pass and fail each rule.
 | `make test` | tests of the measurement package and of the layout checks |
 | `make rules` | the layout checks on build/gds/core.gds |
 | `make check` | everything CI runs: layout, tests, layout checks, `signoff run` on every configuration, the pending list |
+| `make datasheet` | the tables and curves of doc/datasheet.rst from the run in build/signoff/notaboost (needs matplotlib) |
 | `make crossings` | each block's shortest bench at the six crossings of crossings/crossings.toml, outside CI; writes doc/crossings.rst |
 
 CI runs `.ci/run`, which installs the Python packages it uses and calls `make check`. It needs
