@@ -301,6 +301,21 @@ def characteristics(run, rows, corners, values):
     return table, sources
 
 
+def by_corner(rows, corners, values):
+    """Each row judged at every corner, with its value at each."""
+    names = [corner["name"] for corner in corners]
+    table = []
+    for row in rows:
+        found = {where: value for where, value, _ in values[row["name"]]}
+        if sorted(found) != sorted(names):
+            continue
+        unit = row.get("unit")
+        about = row["about"][0].upper() + row["about"][1:]
+        table.append([f"{about} ({unit})" if unit else about, limit_text(row)]
+                     + [number(found[name]) for name in names])
+    return table
+
+
 def offset(run, rows, values):
     row = row_named(rows, "offset")
     where, sigma, _ = values["offset"][0]
@@ -518,8 +533,8 @@ def corner_table(corners):
     return list_table(["Corner", "Process", "VDD", "Temperature", "Resistors and capacitors"], rows)
 
 
-def include_text(name, folder, corners, table, sources, offset_data, noise_data, settle_corners, with_model,
-                 model=None):
+def include_text(name, folder, corners, table, corner_rows, sources, offset_data, noise_data, settle_corners,
+                 with_model, model=None):
     mark = f"{settle_post.SETTLED_AT * 1e9:.0f} ns"
     if len(settle_corners) == 1:
         corners_text = f"{TYPICAL}, which is also the corner with the largest error at {mark}"
@@ -545,6 +560,9 @@ def include_text(name, folder, corners, table, sources, offset_data, noise_data,
     if own:
         lines += ["The last row is the project's own, not the specification's." if own == 1 else
                   f"The last {own} rows are the project's own, not the specification's.", ""]
+    lines += ["The rows that are judged at every corner, with their value at each:", ""]
+    lines += list_table(["Characteristic", "Limit", *(corner["name"] for corner in corners)], corner_rows,
+                        widths=[40, 12] + [9] * len(corners))
     missed = [row["characteristic"] for row in table if row["status"].startswith("missed")]
     if missed:
         lines += ["These rows miss their limit in this run: " + "; ".join(missed) + ".", ""]
@@ -633,7 +651,8 @@ def main():
     elif PNG["spectrum"].exists():
         PNG["spectrum"].unlink()
         print(f"removed {PNG['spectrum'].relative_to(ROOT)}, which no longer matches the run")
-    INCLUDE.write_text(include_text(name, arguments.folder, corners, table, sources, offset_data, noise_data,
+    corner_rows = by_corner(rows, corners, values)
+    INCLUDE.write_text(include_text(name, arguments.folder, corners, table, corner_rows, sources, offset_data, noise_data,
                                     list(settle), with_model, model) + "\n")
 
     for path in [INCLUDE, *(path for path in PNG.values() if path.exists())]:

@@ -391,12 +391,23 @@ CLeff, is 11.2 ns as well. In the first nanoseconds the model runs ahead (-0.51 
 bench's clocks ramp over 1 ns, and from 10 ns on the two waveforms lie within 1 % of the step. Its dynamic range is 68.44 dB at tt and 67.17 dB at ff_hot, the
 corner with the most noise.
 
-A Cs unit open on one side
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Planted faults of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first planted fault for the model left one Cs unit of the n side on a net of its own. The
 model followed the transistors: its Cs became 3.51 pF and its gain 3.5, and at tt it settled in
 89.13 ns against the transistors' 92.45 ns, 3.6 % apart, so the agreement row did not catch it.
 The model is of one side of a symmetric stage and cannot hold for one whose sides differ, so the
 model bench now measures Cs and Cf on both sides and stops when they differ by more than 1 %.
-Under tests/faults/sampler_cs_open.patch it stops with 28.6 %, and model_agreement has no value.
+Under tests/faults/sampler_cs_open.patch it stops with 28.6 %. The clean-clone CI run of commit
+6133241 then ended in SIGNOFF FAIL on its faults check, with all 20 spec rows met, because signoff
+counts a fault as caught only where the row's value misses its limit, and a bench that stops
+gives no value. The case stays planted and is listed in signoff/pending as a miss.
+
+The fault that the agreement row catches is tests/faults/sadc_nmos_open.patch, which leaves the
+NMOS halves of both ADC switches unconnected on their output side. The model reads the switch
+resistance at the 1.5 V common mode, where the PMOS alone gives 8.05 kohm against 1.24 kohm, and
+its settling time grows from 99.8 to 131.0 ns. On the transistors the n side ends a positive
+full-scale step at 1.0 V, where the PMOS hardly conducts, and the step enters the 0.025 % band of
+its final value only at 1979.8 ns, so agree_pct reads 93.4 % at tt (``signoff sim signoff/notaboost.toml
+model --corner tt`` with the patch applied by hand, the working copy restored afterwards).

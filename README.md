@@ -159,7 +159,7 @@ signed off. There are two configurations:
 
 | Configuration | What it judges |
 |---|---|
-| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the planted boostn faults and the open Cs unit, which the model must refuse |
+| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the planted boostn faults, and two aimed at the model: the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
 
 What is not met yet is listed in signoff/pending, which CI prints.
