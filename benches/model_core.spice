@@ -33,7 +33,6 @@ alter @vinn[acphase] = 180
 ac dec 20 100k 10g
 set wr_singlescale
 set wr_vecnames
-let gm_re = real((i(voutn) - i(voutp))/1)
 wrdata model_gm.dat i(voutp) i(voutn) i(vinp) i(vinn)
 
 * output admittance: half-differential drive at the outputs

@@ -213,8 +213,9 @@ The Source column gives the view of the circuit that each testbench simulated. T
 instantiate the core whole (settle, thd, dcgain, noise and startup) simulate the capacitance
 extraction of the drawn core, with the schematics of the bias generator and, where the testbench
 has one, the sampling network. The loop testbenches and headroom reach inside the core, so they
-simulate the schematics of its blocks. signoff labels all of these rows "on the schematic",
-because part of every circuit is schematic.
+simulate the schematics of its blocks. The two rows of the model come from the model, whose
+parameters come from block runs at the same corner (see Model below). signoff labels all of these
+rows "on the schematic", because part of every circuit is schematic.
 
 The testbenches of the stage drive vinp and vinn through 1 kohm, the clocks through 100 ohm and
 vdd through 1 ohm, load adcp and adcn with a 1 pF ``cap_cmim`` each, and feed iref from an ideal

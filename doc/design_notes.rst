@@ -402,7 +402,10 @@ model bench now measures Cs and Cf on both sides and stops when they differ by m
 Under tests/faults/sampler_cs_open.patch it stops with 28.6 %. The clean-clone CI run of commit
 6133241 then ended in SIGNOFF FAIL on its faults check, with all 20 spec rows met, because signoff
 counts a fault as caught only where the row's value misses its limit, and a bench that stops
-gives no value. The case stays planted and is listed in signoff/pending as a miss.
+gives no value. A model of both sides, which was not built, is expected to follow the transistors
+at least as closely as the first one did, because the differential output settles as the mean of
+the two sides, so the agreement row is not expected to catch this slip with any faithful model. The case stays planted and is listed in
+signoff/pending as a miss.
 
 The fault that the agreement row catches is tests/faults/sadc_nmos_open.patch, which leaves the
 NMOS halves of both ADC switches unconnected on their output side. The model reads the switch

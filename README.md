@@ -28,18 +28,22 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 ## Results
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
-made on a clean clone of commit bb02bb5 (21.3 minutes on 8 cores), over the five corners and the
-mismatch samples. The verdicts of that run were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN
-for signoff/notaboost.toml, whose only open rows are the two rows of the model, which is not built
-yet; both are listed in signoff/pending with the parts not built yet.
+made on a clean clone of commit 582fef9 (32.4 minutes on 8 cores, above the 30 minutes that CI
+aims at; the run of commit 6133241 took 27.3), over the five corners and the mismatch samples.
+The verdicts of that run were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/notaboost.toml, where every row is met and the one open item is a planted fault that is
+not caught: an open Cs unit on one side, which the model follows and then refuses, listed in
+signoff/pending.
 
 signoff labels the stage's rows "on the schematic" because the bias generator and the sampler are
 not drawn. The core in them is the extraction of the drawn core wherever a bench instantiates it
 whole: the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD and noise
 rows come from the extracted core with the schematics of the bias generator and, where the bench
-has one, the sampler. The
-phase margins and the headroom row come from the schematics of the core's blocks, because their
-benches reach inside the core. The last row is the project's own, not the specification's.
+has one, the sampler. The phase margins and the headroom row come from the schematics of the
+core's blocks, because their benches reach inside the core. The two rows of the model come from
+the model, whose parameters come from block runs on the extracted core and the schematics of the
+sampler and bias generator, with the booster loops on the schematics of the core's blocks. The
+last row is the project's own, not the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,8 +67,8 @@ benches reach inside the core. The last row is the project's own, not the specif
 | THD under mismatch | at most -70 | -93.92 | dBc | tt sample 5 | -109.54 | -93.92 | met on the schematic |
 | THD at the typical corner | at most -80 | -109.69 | dBc | tt | -109.69 | -109.69 | met on the schematic (stretch) |
 | input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.44 | uV | ff_hot | 55.91 | 77.44 | met on the schematic |
-| dynamic range on the model, 4096-point spectrum | at least 66 |  | dB |  |  |  | not measured |
-| model settling time to 0.025% against the transistors | at most 10 |  | % |  |  |  | not measured |
+| dynamic range on the model, 4096-point spectrum | at least 66 | 67.168 | dB | ff_hot | 67.168 | 69.997 | met on the schematic |
+| model settling time to 0.025% against the transistors | at most 10 | 1.7 | % | tt | 1.7 | 1.7 | met on the schematic |
 | least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 139.7 | mV | ss_hot | 139.7 | 336.5 | met on the schematic |
 
 The drawn core on its own (signoff/core.toml): zero DRC errors, an LVS match, capacitance
