@@ -19,17 +19,27 @@ PLACEMENT_WINDOW = 0.010
 CM_WINDOW = 0.050
 
 
-def transfer(folder):
+def read_transfer(folder):
     """Output and input of the dc transfer curve, and how far the outputs lie from where the
-    dc law puts them; raises where they lie outside their windows."""
+    dc law puts them."""
     wave = read_wrdata(folder / "dcgain.dat", ["vout", "vin", "vcmo"])
     setting = list(wave.values())[0]
     output, input, common = wave["vout"], wave["vin"], wave["vcmo"]
     placed = float(np.max(np.abs(output - setting)))
     shifted = float(np.max(np.abs(common - VCM)))
+    return output, input, placed, shifted
+
+
+def check_placement(placed, shifted):
     if placed > PLACEMENT_WINDOW or shifted > CM_WINDOW:
         raise MeasureError(f"the outputs are not where the dc law puts them "
                            f"({placed * 1e3:.3f} mV, common mode {shifted * 1e3:.2f} mV)")
+
+
+def transfer(folder):
+    """The dc transfer curve, which must lie where the dc law puts it."""
+    output, input, placed, shifted = read_transfer(folder)
+    check_placement(placed, shifted)
     return output, input, placed, shifted
 
 
@@ -41,12 +51,10 @@ def gain_at(output, input, level):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    wave = read_wrdata(folder / "dcgain.dat", ["vout", "vin", "vcmo"])
-    setting = list(wave.values())[0]
-    print(f"placement_mv = {float(np.max(np.abs(wave['vout'] - setting))) * 1e3:.3f}")
-    print(f"cm_shift_mv = {float(np.max(np.abs(wave['vcmo'] - VCM))) * 1e3:.2f}")
-    output, input, _, _ = transfer(folder)
+    output, input, placed, shifted = read_transfer(Path(os.environ["SIGNOFF_DIR"]))
+    print(f"placement_mv = {placed * 1e3:.3f}")
+    print(f"cm_shift_mv = {shifted * 1e3:.2f}")
+    check_placement(placed, shifted)
 
     gains = []
     for name, level in LEVELS.items():

@@ -157,7 +157,6 @@ def sampler_parameters(folder):
     unit = -at(sides[0], "i(vcunit)", LOW).imag / omega
 
     summing = read_wrdata(folder / "model_sum.dat")
-    cf = half(summing, "i(voutp)", "i(voutn)", LOW).imag / -omega
     cf_sides = [at(summing, "i(voutp)", LOW).imag / omega / 0.5, -at(summing, "i(voutn)", LOW).imag / omega / 0.5]
     for name, pair in (("sampling", cs), ("feedback", cf_sides)):
         mismatch = abs(pair[0] - pair[1]) / (sum(pair) / 2) * 100
@@ -166,6 +165,7 @@ def sampler_parameters(folder):
             raise SystemExit(f"the {name} capacitors of the two sides differ by {mismatch:.1f} %, "
                              f"and the model is of one side of a symmetric stage")
     cs_mean = sum(cs) / 2
+    cf = sum(cf_sides) / 2
     cpar = half(summing, "i(vyp)", "i(vyn)", LOW).imag / omega - cf - cs_mean
 
     # the real part of the summing-node admittance is that of R in series with cs:

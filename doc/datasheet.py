@@ -132,9 +132,9 @@ def read_values(run):
     return values
 
 
-def post_figures(folder, names):
-    """Figures that a post script printed into post.log as 'name = value'."""
-    path = need(folder / "post.log")
+def printed_figures(path, names):
+    """Figures printed into a log as 'name = value'."""
+    need(path)
     found = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
@@ -149,6 +149,11 @@ def post_figures(folder, names):
     if missing := [name for name in names if name not in found]:
         raise RunError(f"{path} has no line for {', '.join(missing)}")
     return found
+
+
+def post_figures(folder, names):
+    """Figures that a post script printed into post.log."""
+    return printed_figures(folder / "post.log", names)
 
 
 def cell_views(folder):
@@ -411,24 +416,7 @@ def spectrum(run, corners):
 def model_figures(run, corners):
     """The model bench's printed figures at each corner, from its command.log."""
     names = [name for name, _, _ in MODEL_FIGURES]
-    figures = {}
-    for corner in corners:
-        path = need(run / "spec" / MODEL / corner / "command.log")
-        found = {}
-        for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-            match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-            if match and match.group(1) in names:
-                try:
-                    value = float(match.group(2))
-                except ValueError:
-                    raise RunError(f"{path}:{number}: unreadable line '{line}'") from None
-                if not math.isfinite(value):
-                    raise RunError(f"{path}:{number}: not a number in '{line}'")
-                found[match.group(1)] = value
-        if missing := [name for name in names if name not in found]:
-            raise RunError(f"{path} has no line for {', '.join(missing)}")
-        figures[corner] = found
-    return figures
+    return {corner: printed_figures(run / "spec" / MODEL / corner / "command.log", names) for corner in corners}
 
 
 def save(figure, path, name):

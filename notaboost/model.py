@@ -23,6 +23,7 @@ formula (Gear) at a fixed number of steps, for all samples of a record at once.
 """
 
 import math
+from functools import cached_property
 from dataclasses import dataclass, field, fields
 
 import numpy as np
@@ -110,14 +111,20 @@ class Stage:
     def gain(self):
         return self.cs / self.cf
 
-    def static_input(self, output):
-        """F(vo), the input that holds the half-output ``output`` against the finite gain."""
+    @cached_property
+    def _static_curve(self):
+        """F on a grid of half-outputs, and 1 / A at the half-output levels."""
         levels = np.asarray(self.gain_levels, dtype=float) / 2
         inverse = 1 / np.asarray(self.gain_values, dtype=float)
         grid = np.linspace(-2.0, 2.0, 4001)
         slope = np.interp(grid, levels, inverse)
         integral = np.concatenate(([0.0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(grid))))
         integral -= np.interp(0.0, grid, integral)
+        return grid, integral, levels, inverse
+
+    def static_input(self, output):
+        """F(vo), the input that holds the half-output ``output`` against the finite gain."""
+        grid, integral, levels, inverse = self._static_curve
         return np.interp(output, grid, integral), np.interp(output, levels, inverse)
 
     def output_noise(self):
