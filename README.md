@@ -29,7 +29,9 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
 made on a clean clone of commit 582fef9 (32.4 minutes on 8 cores, above the 30 minutes that CI
-aims at; the run of commit 6133241 took 27.3), over the five corners and the mismatch samples.
+aims at), over the five corners and the mismatch samples. The clean-clone CI run of commit
+da23747, which only restructures code of the model, the datasheet script and dcgain_post, gave
+the same tables and verdicts in 28.9 minutes.
 The verdicts of that run were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/notaboost.toml, where every row is met and the one open item is a planted fault that is
 not caught: an open Cs unit on one side, which the model follows and then refuses, listed in
