@@ -16,7 +16,8 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias vdd 0 iref vbp vbcn vbcp vbcm ibn ibp bias
+.include mode_pin.spice
+xbias vdd 0 iref vbp vbcn vbcp vbcm ibn ibp fast fastb vbpf vbnf bias
 
 * dc law: each input follows the opposite output, offset by half of vset, so the outputs settle
 * vset apart, and vctl sits at its refresh level against vcm; vset is swept from -1.05 V up,

@@ -1,7 +1,8 @@
 notaboost dcgain: open-loop gain of the core at -1, 0 and +1 V differential output
+.param fast=0
 .include dc_fixture.spice
 
-xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl core
+xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl vbpf vbnf core
 
 * the gain is the slope of the dc transfer curve, output against input
 .control

@@ -1,9 +1,10 @@
 notaboost headroom: vds - vdsat of every cascode, booster output device and booster tail at -1, 0 and +1 V
 * the blocks are instantiated one by one, so their schematics are simulated and the device names
 * stay those of the cells whatever view of the core the other benches use
+.param fast=0
 .include dc_fixture.spice
 
-xota vdd 0 inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbp vbp vbcm vctl ota
+xota vdd 0 inp inn outp outn gcnp gcnn fnp fnn gcpp gcpn spp spn vbp vbp vbcm vctl vbpf vbpf vbnf ota
 xboostn vdd 0 fnp fnn gcnp gcnn gcnp gcnn vbcn ibn boostn
 xboostp vdd 0 spp spn gcpp gcpn gcpp gcpn vbcp ibp boostp
 xcmfb vdd 0 outp outn vcm vbcm vctl p1 p1b p2 p2b cmfb

@@ -8,6 +8,7 @@
 * 10 Gohm rather than 1 Tohm, because Newton still failed at several corners with 1 Tohm
 .option method=gear rshunt=1e10
 
+.include mode_pin.spice
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
 iref vdd iref 10u

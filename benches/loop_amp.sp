@@ -1,5 +1,6 @@
 notaboost loop_amp: main amplifier loop, amplification phase held
 * typed out by loops.py, do not edit
+.param fast=0
 .include loop_fixture.spice
 
 * tian probe, and the other loops closed

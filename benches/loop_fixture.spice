@@ -4,4 +4,4 @@
 .include open_stage.spice
 
 xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ outp outn vbcm yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb open_stage
++ fast fastb outp outn vbcm yap yan ybp ybn gnap gnan gnbp gnbn gpap gpan gpbp gpbn vca vcb open_stage

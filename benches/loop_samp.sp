@@ -1,5 +1,6 @@
 notaboost loop_samp: main amplifier loop, sampling-phase reset held
 * typed out by loops.py, do not edit
+.param fast=0
 .include loop_fixture.spice
 
 * tian probe, and the other loops closed

@@ -79,8 +79,9 @@ def control(cut, modes, phases):
     return text
 
 
-def deck(name, title, cut, modes, phases):
-    lines = [f"notaboost {name}: {title}", "* typed out by loops.py, do not edit", ".include loop_fixture.spice", "",
+def deck(name, title, cut, modes, phases, fast):
+    lines = [f"notaboost {name}: {title}", "* typed out by loops.py, do not edit", f".param fast={fast}",
+             ".include loop_fixture.spice", "",
              "* tian probe, and the other loops closed", *probe(cut, modes[0]), *wires(cut), "",
              *control(cut, modes, phases)]
     return "\n".join(lines) + "\n"
@@ -89,4 +90,5 @@ def deck(name, title, cut, modes, phases):
 if __name__ == "__main__":
     here = Path(__file__).parent
     for name, (title, cut, modes, phases) in BENCHES.items():
-        (here / f"{name}.sp").write_text(deck(name, title, cut, modes, phases))
+        (here / f"{name}.sp").write_text(deck(name, title, cut, modes, phases, 0))
+        (here / f"{name}_fast.sp").write_text(deck(f"{name}_fast", title + ", 4 MS/s mode", cut, modes, phases, 1))

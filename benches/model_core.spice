@@ -15,8 +15,9 @@ vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-xbias vdd 0 iref vbp vbcn vbcp vbcm ibn ibp bias
-xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl core
+.include mode_pin.spice
+xbias vdd 0 iref vbp vbcn vbcp vbcm ibn ibp fast fastb vbpf vbnf bias
+xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl vbpf vbnf core
 
 * inputs at the summing-node level and outputs at vcm; vctl at its refresh level
 vinp inp 0 dc {1.5+vdrive/2} ac 0

@@ -1,11 +1,12 @@
 notaboost noise: input-referred sampled noise from kt/c of cs and cf and .noise in both phases
+.param fast=0
 .include held_fixture.spice
 .include open_core.spice
 
 * the stage on its drawn core, with the main loop closed through 0 V sources that the sampling
 * phase uses to measure the ota's input capacitance
 xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ outp outn vbcm yap yan ybp ybn vca open_core
++ fast fastb outp outn vbcm yap yan ybp ybn vca open_core
 vwmainp ybp yap dc 0 ac 0
 vwmainn ybn yan dc 0 ac 0 180
 

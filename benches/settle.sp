@@ -21,9 +21,11 @@ rinn svinn vinn 1k
 
 * clocks through 100 ohm, the sixth amplification phase lasts 2 us
 .include settle_clocks.spice
+.param fast=0
+.include mode_pin.spice
 
 * stage and the adc sampling capacitors
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb fast fastb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 

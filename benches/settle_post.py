@@ -13,22 +13,26 @@ from notaboost import (MeasureError, average_current, decay_time_constant, edges
 
 PERIODS = 7
 LONG_PHASE = 5
-SETTLED_AT = 200e-9
-STRETCH_AT = 150e-9
 BAND_PCT = 0.025
 # the adc capacitor is read this long after p2 falls, once its switch is fully open
 HOLD_DELAY = 10e-9
-# the supply current is averaged over the fourth period, a normal one
-CURRENT_WINDOW = (1500e-9, 2000e-9)
+
+# per mode: data file, settling instant, stretch instant (none in fast mode), the least length of
+# the long phase, and the supply current's window, the fourth period, a normal one
+MODES = {
+    "slow": ("settle.dat", 200e-9, 150e-9, 1.5e-6, (1500e-9, 2000e-9)),
+    "fast": ("settle_fast.dat", 115e-9, None, 0.9e-6, (750e-9, 1000e-9)),
+}
 # the output common mode of the long phase must stay at the level of the periods before it
 CM_LIMIT = 0.010
 # the closed-loop time constant is fitted where the error is between these shares of the step
 FIT_BAND = (1e-2, 1e-5)
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, mode="slow"):
     """Figures of one settle run, and the output common-mode error of its long phase."""
-    wave = read_wrdata(folder / "settle.dat", ["v(adcp)", "v(adcn)", "v(xstage.outp)", "v(xstage.outn)",
+    data, settled_at, stretch_at, long_width, current_window = MODES[mode]
+    wave = read_wrdata(folder / data, ["v(adcp)", "v(adcn)", "v(xstage.outp)", "v(xstage.outn)",
                                                "v(p1)", "v(p2)", "v(p2e)", "v(svinp)", "v(svinn)",
                                                "i(vsup)"])
     t = wave["time"]
@@ -44,7 +48,7 @@ def figures(folder, vdd):
     if np.any(p2e_fall <= p2_rise) or np.any(p2_fall <= p2e_fall) or np.any(p2_rise <= p1_fall):
         raise MeasureError("clock edges out of order")
     widths = p2_fall - p2_rise
-    if int(np.argmax(widths)) != LONG_PHASE or widths[LONG_PHASE] < 1e-6:
+    if int(np.argmax(widths)) != LONG_PHASE or widths[LONG_PHASE] < long_width:
         raise MeasureError("the long amplification phase is not where the bench puts it")
 
     sampled = sample_at(t, vin, p1_fall)
@@ -55,8 +59,7 @@ def figures(folder, vdd):
     start, end = p2_rise[LONG_PHASE], p2e_fall[LONG_PHASE] - 2e-9
     final = sample_at(t, adc, end)
     window = (t >= start) & (t <= end)
-    error = settling_error_pct(t, adc, start + SETTLED_AT, final, final)
-    stretch = settling_error_pct(t, adc, start + STRETCH_AT, final, final)
+    error = settling_error_pct(t, adc, start + settled_at, final, final)
     settle = settling_time(t[window], adc[window], t[window][0], final, BAND_PCT, final) + t[window][0] - start
 
     # time constant of the linear part of the step, from the first time the error falls below the
@@ -72,18 +75,22 @@ def figures(folder, vdd):
 
     common = (wave["v(xstage.outp)"] + wave["v(xstage.outn)"]) / 2
     settled = sample_at(t, common, p2e_fall[LONG_PHASE - 1] - 2e-9)
-    steady = window & (t >= start + SETTLED_AT)
+    steady = window & (t >= start + settled_at)
     cm_error = float(np.max(np.abs(common[steady] - settled)))
 
-    current = -average_current(t, wave["i(vsup)"], *CURRENT_WINDOW)
+    current = -average_current(t, wave["i(vsup)"], *current_window)
     if current <= 0:
         raise MeasureError(f"supply current of {current:g} A flows the wrong way")
 
-    return {
+    values = {
         "gain": f"{gain:.6f}",
         "final_v": f"{final:.6f}",
         "error_pct": f"{error:.6f}",
-        "error_stretch_pct": f"{stretch:.6f}",
+    }
+    if stretch_at is not None:
+        stretch = settling_error_pct(t, adc, start + stretch_at, final, final)
+        values["error_stretch_pct"] = f"{stretch:.6f}"
+    return values | {
         "settle_ns": f"{settle * 1e9:.2f}",
         "tau_ns": f"{tau * 1e9:.3f}",
         "idd_ma": f"{current * 1e3:.4f}",
@@ -99,7 +106,10 @@ def check_common_mode(values):
 
 
 def main():
-    values = figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    mode = sys.argv[1] if len(sys.argv) > 1 else "slow"
+    if mode not in MODES:
+        raise SystemExit(f"unknown mode '{mode}', expected one of {', '.join(MODES)}")
+    values = figures(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), mode)
     for name, value in values.items():
         print(f"{name} = {value}")
     check_common_mode(values)

@@ -40,7 +40,14 @@ rp2b sp2b p2b 100
 rp2e sp2e p2e 100
 rp2eb sp2eb p2eb 100
 
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
+* mode pin of the 2 MS/s mode, its high level following the supply as the clocks do
+.param fast=0
+bfast sfast 0 v=v(vsupply)*{fast}
+bfastb sfastb 0 v=v(vsupply)*{1-fast}
+rfast sfast fast 100
+rfastb sfastb fastb 100
+
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb fast fastb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 

@@ -36,7 +36,11 @@ rp2b sp2b p2b 100
 rp2e sp2e p2e 100
 rp2eb sp2eb p2eb 100
 
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb stage
+* 2 MS/s mode
+.param fast=0
+.include mode_pin.spice
+
+xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb fast fastb stage
 xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
 xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 

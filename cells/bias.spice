@@ -1,6 +1,6 @@
 * notaboost bias generator, wide-swing cascode references fed by iref (10 uA into the iref pin)
 
-.subckt bias vdd vss iref vbp vbcn vbcp vbcm ibn ibp
+.subckt bias vdd vss iref vbp vbcn vbcp vbcm ibn ibp fast fastb vbpf vbnf
 
 * nmos reference
 * the sink finger (5.3u) at three times its length takes 10 uA at the sinks' veff of 0.5 V. The
@@ -53,5 +53,28 @@ xrfn iref vbn vss rhigh w=0.5u l=11u
 xcfn vbn vss cap_cmim w=18.26u l=18.26u
 xrfp pnd vbp vss rhigh w=0.5u l=11u
 xcfp vdd vbp cap_cmim w=18.26u l=18.26u
+
+* fast tail and top-source line
+* its own diode, three times the reference finger at three times its current, so vbpf sits at the
+* level of vbp with four times the conductance; the mirror current is steered, never switched off,
+* so the running vbn line sees no change of gate charge when the mode changes
+xnpf mpf vbn vss vss sg13_hv_nmos w=15.9u l=6u ng=3
+xspf vbpf fast mpf vss sg13_hv_nmos w=2u l=0.45u ng=1
+xdpf vdd fastb mpf vss sg13_hv_nmos w=2u l=0.45u ng=1
+xprf vbpf vbpf vdd vdd sg13_hv_pmos w=48u l=6u ng=3
+* held at vdd while the mode is off
+xupf vbpf fast vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+
+* fast sink line
+* a copy of the vbcm replica fed from the fast line, so it carries current only in fast mode and
+* its diode, two sink fingers, sets the added sink fingers to the same density
+xpmtf pmf vbpf vdd vdd sg13_hv_pmos w=16u l=2u ng=1
+xpmpf pmf vbpf vdd vdd sg13_hv_pmos w=16u l=2u ng=1
+xpmcf cmdf vbcp pmf vdd sg13_hv_pmos w=35.7u l=0.5u ng=3
+xnmcf cmdf vbcn nmf vss sg13_hv_nmos w=14.3u l=0.5u ng=2
+xnmf nmf cmdf vss vss sg13_hv_nmos w=10.6u l=2u ng=2
+xrfmf cmdf vbnf vss rhigh w=0.5u l=11u
+* held at vss while the mode is off
+xdnf vbnf fastb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends bias
