@@ -12,7 +12,7 @@ xcmfb vdd 0 outp outn vcm vbcm vctl p1 p1b p2 p2b cmfb
 .control
 save vset outp outn
 * the devices whose vds and vdsat are read, one list for the save and the readout
-set devices = ( n.xota.xcnp.nsg13_hv_nmos n.xota.xcnn.nsg13_hv_nmos n.xota.xcpp.nsg13_hv_pmos n.xota.xcpn.nsg13_hv_pmos n.xota.xsnp.nsg13_hv_nmos n.xota.xsnpc.nsg13_hv_nmos n.xota.xsnn.nsg13_hv_nmos n.xota.xsnnc.nsg13_hv_nmos n.xota.xtpp.nsg13_hv_pmos n.xota.xtpn.nsg13_hv_pmos n.xota.xtail.nsg13_hv_pmos n.xboostn.xmn6.nsg13_hv_nmos n.xboostn.xmn7.nsg13_hv_nmos n.xboostn.xmp6.nsg13_hv_pmos n.xboostn.xmp7.nsg13_hv_pmos n.xboostp.xmp7.nsg13_hv_pmos n.xboostp.xmp8.nsg13_hv_pmos n.xboostp.xmn7.nsg13_hv_nmos n.xboostp.xmn8.nsg13_hv_nmos n.xboostn.xmp3.nsg13_hv_pmos n.xboostp.xmn4.nsg13_hv_nmos )
+set devices = ( n.xota.xcnp.nsg13_hv_nmos n.xota.xcnn.nsg13_hv_nmos n.xota.xcpp.nsg13_hv_pmos n.xota.xcpn.nsg13_hv_pmos n.xota.xsnp.nsg13_hv_nmos n.xota.xsnpc.nsg13_hv_nmos n.xota.xsnn.nsg13_hv_nmos n.xota.xsnnc.nsg13_hv_nmos n.xota.xtpp.nsg13_hv_pmos n.xota.xtpn.nsg13_hv_pmos n.xota.xtail.nsg13_hv_pmos n.xota.xtailf.nsg13_hv_pmos n.xota.xsnpf.nsg13_hv_nmos n.xota.xsnnf.nsg13_hv_nmos n.xota.xtppf.nsg13_hv_pmos n.xota.xtpnf.nsg13_hv_pmos n.xboostn.xmn6.nsg13_hv_nmos n.xboostn.xmn7.nsg13_hv_nmos n.xboostn.xmp6.nsg13_hv_pmos n.xboostn.xmp7.nsg13_hv_pmos n.xboostp.xmp7.nsg13_hv_pmos n.xboostp.xmp8.nsg13_hv_pmos n.xboostp.xmn7.nsg13_hv_nmos n.xboostp.xmn8.nsg13_hv_nmos n.xboostn.xmp3.nsg13_hv_pmos n.xboostp.xmn4.nsg13_hv_nmos )
 foreach dev $devices
   save @{$dev}[vds] @{$dev}[vdss]
 end

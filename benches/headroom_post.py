@@ -24,9 +24,10 @@ GROUPS = {
     "boost_tail": r"xboostn\.xmp3\.|xboostp\.xmn4\.",
     "sink": r"xota\.xsn",
     "top": r"xota\.xtp",
-    "tail": r"xota\.xtail\.",
+    "tail": r"xota\.xtail",
 }
-HELD = ("cascode", "boost_out", "boost_tail")
+# in fast mode the doubled current costs the tail about 30 mV, so the tail is held as well
+HELD = {"slow": ("cascode", "boost_out", "boost_tail"), "fast": ("cascode", "boost_out", "boost_tail", "tail")}
 
 
 def read_rows(path):
@@ -52,6 +53,9 @@ def read_rows(path):
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "slow"
+    if mode not in HELD:
+        raise SystemExit(f"unknown mode '{mode}', expected one of {', '.join(HELD)}")
     rows = read_rows(Path(os.environ["SIGNOFF_DIR"]) / "headroom.txt")
 
     outputs = {level: vds for level, name, vds, _ in rows if name == "output"}
@@ -70,7 +74,7 @@ def main():
             raise MeasureError(f"group {group}: {len(margins)} readings for {len(devices)} devices")
         least[group] = min(margins)
         print(f"{group}_mv = {least[group] * 1e3:.1f}")
-    print(f"headroom_mv = {min(least[group] for group in HELD) * 1e3:.1f}")
+    print(f"headroom_mv = {min(least[group] for group in HELD[mode]) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,11 @@ CM_DRIFT_LIMIT = 0.010
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = read_wrdata(folder / "thd.dat", ["v(adcp)", "v(adcn)", "v(p2)"])
+    data = {"slow": "thd.dat", "fast": "thd_fast.dat"}
+    mode = sys.argv[1] if len(sys.argv) > 1 else "slow"
+    if mode not in data:
+        raise SystemExit(f"unknown mode '{mode}', expected one of {', '.join(data)}")
+    wave = read_wrdata(folder / data[mode], ["v(adcp)", "v(adcn)", "v(p2)"])
     t = wave["time"]
     falls = edges(t, wave["v(p2)"], vdd / 2, rising=False)
     if len(falls) < WARM_UP + SAMPLES:

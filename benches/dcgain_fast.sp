@@ -1,0 +1,18 @@
+notaboost dcgain_fast: open-loop gain of the core at -1, 0 and +1 V differential output, 4 MS/s mode
+* typed out by fast_decks.py from dcgain.sp, do not edit
+.param fast=1
+.include dc_fixture.spice
+
+xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl vbpf vbnf core
+
+* the gain is the slope of the dc transfer curve, output against input
+.control
+dc vset -1.05 1.05 0.05
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let vcmo = (v(outp) + v(outn))/2
+set wr_singlescale
+set wr_vecnames
+wrdata dcgain.dat vout vin vcmo
+.endc
+.end
