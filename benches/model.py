@@ -30,16 +30,18 @@ DECKS = {
     "noise": "noise.sp",
     "settle": "settle.sp",
 }
+# the 4 MS/s mode runs the fast copies of the benches that set its pin
+FAST_DECKS = DECKS | {name: deck.replace(".sp", "_fast.sp") for name, deck in DECKS.items() if deck.endswith(".sp")}
 
 # gain against output level, differential volts
 LEVELS = (-1.0, -0.5, 0.0, 0.5, 1.0)
 
-# record and phase of the model
+# record and phase of the model; the modelled phase ends where sadc opens, on p2e, with a 0.1 ns step
 SAMPLES = 4096
 CYCLES = 449
 FULL_SCALE = 0.25
-PHASE = 241e-9
-STEPS = 2410
+PHASE = {"slow": 241e-9, "fast": 116e-9}
+STEPS = {"slow": 2410, "fast": 1160}
 SEED = 1
 BAND_PCT = 0.025
 
@@ -52,14 +54,16 @@ MIDDLE = 1e6
 SWITCH = 10e6
 
 
-def compose(deck, header, netlist):
-    """A deck of the project with the corner's header and netlist in place of its cells."""
+def compose(deck, header, netlist, fast):
+    """A deck of the project with the corner's header and netlist in place of its cells. The
+    model's own fixtures take the mode pin's level from here; the benches set their own."""
     lines = deck.read_text().splitlines()
     if deck.suffix == ".sp":
         title, body = lines[0], lines[1:]
+        text = [title, f".include {header}", f".include {netlist}"]
     else:
         title, body = f"notaboost model run {deck.stem}", lines
-    text = [title, f".include {header}", f".include {netlist}"]
+        text = [title, f".include {header}", f".include {netlist}", f".param fast={int(fast)}"]
     for line in body:
         words = line.split()
         if words and words[0].lower() == ".include":
@@ -77,10 +81,12 @@ def compose(deck, header, netlist):
     return "\n".join(text + [".end"]) + "\n"
 
 
-def simulate(name, top):
+def simulate(name, top, mode):
     folder = top / name
     folder.mkdir(exist_ok=True)
-    deck = compose(ROOT / "benches" / DECKS[name], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    decks = FAST_DECKS if mode == "fast" else DECKS
+    deck = compose(ROOT / "benches" / decks[name], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   mode == "fast")
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -193,10 +199,13 @@ def booster(folder):
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "slow"
+    if mode not in PHASE:
+        raise SystemExit(f"unknown mode '{mode}', expected one of {', '.join(PHASE)}")
     top = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     celsius = float(os.environ["SIGNOFF_TEMP"])
-    folders = {name: simulate(name, top) for name in DECKS}
+    folders = {name: simulate(name, top, mode) for name in DECKS}
 
     output, input, _, _ = dcgain_post.transfer(folders["dcgain"])
     gains = [dcgain_post.gain_at(output, input, level) for level in LEVELS]
@@ -219,7 +228,7 @@ def main():
                   r_series=sampler["r_series"], r_adc=sampler["r_adc"], gm=core["gm"],
                   i_max=core["i_max"], f2=core["f2"], gain_levels=list(LEVELS), gain_values=gains,
                   doublets=doublets, noise=noise)
-    results, _, record = figures(stage, SAMPLES, CYCLES, FULL_SCALE, PHASE, STEPS, SEED, BAND_PCT)
+    results, _, record = figures(stage, SAMPLES, CYCLES, FULL_SCALE, PHASE[mode], STEPS[mode], SEED, BAND_PCT)
 
     power = spectrum_dbfs(record, FULL_SCALE * stage.gain)
     lines = ["bin power_dbfs"] + [f"{index} {value:.3f}" for index, value in enumerate(power)]
@@ -244,7 +253,7 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 
-    measured = settle_post.figures(folders["settle"], vdd)
+    measured = settle_post.figures(folders["settle"], vdd, mode)
     settle_post.check_common_mode(measured)
     transistors = float(measured["settle_ns"])
     print(f"transistor_settle_ns = {transistors:.2f}")
