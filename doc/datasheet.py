@@ -38,6 +38,8 @@ GAIN = 4
 SAMPLE_RATE = 2e6
 SPECTRUM_POINTS = 4096
 SPECTRUM_CORNER = "tt"
+# the 2 MS/s settling instant, from the settle bench's table of modes
+SETTLED_AT = settle_post.MODES["slow"][1]
 
 SETTLE_VIEW_NS = (-20, 300)
 # the final value is read where settle_post.py reads it, just before sadc opens
@@ -357,7 +359,7 @@ def settle_curve(run, corner, vdd):
     window = (t >= start) & (t <= falls[settle_post.LONG_PHASE] - FINAL_BEFORE_P2E)
     first = t[window][0]
     settle = settling_time(t[window], adc[window], first, final, settle_post.BAND_PCT, final) + first - start
-    error = settling_error_pct(t, adc, start + settle_post.SETTLED_AT, final, final)
+    error = settling_error_pct(t, adc, start + SETTLED_AT, final, final)
 
     shown = (t >= start + SETTLE_VIEW_NS[0] * 1e-9) & (t <= start + SETTLE_VIEW_NS[1] * 1e-9)
     return {"time_ns": (t[shown] - start) * 1e9, "adc": adc[shown],
@@ -437,7 +439,7 @@ def draw_settle(curves, name):
     upper.legend(loc="lower right")
     upper.grid(True, alpha=0.3)
 
-    band, mark = settle_post.BAND_PCT, settle_post.SETTLED_AT * 1e9
+    band, mark = settle_post.BAND_PCT, SETTLED_AT * 1e9
     lower.axhline(band, color="black", linestyle="--", linewidth=1)
     lower.axvline(mark, color="black", linestyle=":", linewidth=1)
     lower.text(SETTLE_VIEW_NS[0] + 5, band * 1.5, f"{band:g} % band", fontsize=8)
@@ -523,7 +525,7 @@ def corner_table(corners):
 
 def include_text(name, folder, corners, table, corner_rows, sources, offset_data, noise_data, settle_corners,
                  with_model, model=None):
-    mark = f"{settle_post.SETTLED_AT * 1e9:.0f} ns"
+    mark = f"{SETTLED_AT * 1e9:.0f} ns"
     if len(settle_corners) == 1:
         corners_text = f"{TYPICAL}, which is also the corner with the largest error at {mark}"
     else:
@@ -647,7 +649,7 @@ def main():
         print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
     for corner, curve in settle.items():
         print(f"settle {corner}: {curve['settle_ns']:.1f} ns to {settle_post.BAND_PCT:g} %, "
-              f"{curve['error_at']:.5f} % at {settle_post.SETTLED_AT * 1e9:.0f} ns")
+              f"{curve['error_at']:.5f} % at {SETTLED_AT * 1e9:.0f} ns")
     for bench, curve in loops.items():
         print(f"{bench} {TYPICAL}: crossover {curve['crossover'] / 1e6:.2f} MHz, margin {curve['margin']:.2f} deg")
 
