@@ -42,8 +42,9 @@ rp2eb sp2eb p2eb 100
 
 * mode pin of the 2 MS/s mode, its high level following the supply as the clocks do
 .param fast=0
-bfast sfast 0 v=v(vsupply)*{fast}
-bfastb sfastb 0 v=v(vsupply)*{1-fast}
+* the parentheses matter: a b source takes {1-fast} in as bare text, so v*{1-fast} read v*1-fast
+bfast sfast 0 v=v(vsupply)*({fast})
+bfastb sfastb 0 v=v(vsupply)*(1-{fast})
 rfast sfast fast 100
 rfastb sfastb fastb 100
 

@@ -421,3 +421,15 @@ its settling time grows from 99.8 to 131.0 ns. On the transistors the n side end
 full-scale step at 1.0 V, where the PMOS hardly conducts, and the step enters the 0.025 % band of
 its final value only at 1979.8 ns, so agree_pct reads 93.4 % at tt (``signoff sim signoff/notaboost.toml
 model --corner tt`` with the patch applied by hand, the working copy restored afterwards).
+
+Mode pin of the start-up bench
+------------------------------
+
+The first startup_fast run (``signoff sim ... startup_fast --corner tt --schematic``) left the
+output common mode 383 mV above vcm, and the bench reported the stage as not working. The fast sink
+line vbnf sat at 0.05 V while its replica's diode node stood at 0.99 V, because the pull-down that
+holds vbnf at vss in the 2 MS/s mode was on. The deck drove fastb from ``v(vsupply)*{1-fast}``, and
+a behavioural source takes the braced parameter in as bare text, so it read ``v(vsupply)*1-fast``
+and fastb stood at vdd - 1 V in fast mode. The 2 MS/s deck was right only because fast = 0 there.
+Both decks now write ``v(vsupply)*(1-{fast})``, and the output common mode of startup_fast is 2.5 mV
+from vcm at its 80th sample.
