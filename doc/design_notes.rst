@@ -433,3 +433,18 @@ a behavioural source takes the braced parameter in as bare text, so it read ``v(
 and fastb stood at vdd - 1 V in fast mode. The 2 MS/s deck was right only because fast = 0 there.
 Both decks now write ``v(vsupply)*(1-{fast})``, and the output common mode of startup_fast is 2.5 mV
 from vcm at its 80th sample.
+
+Input capacitance of the extracted core
+---------------------------------------
+
+The noise bench measured the ota's input capacitance as 0.39 pF on the extracted core against
+0.49 pF on the schematic. The extracted netlist (``signoff extract signoff/core.toml core`` on the
+landed layout of commit 037089e) gives every device ``pre_layout=0``, and the kit's PSP parameters
+use that switch to shorten the gate overlap of the HV pmos (``lov`` from 34.7 nm to 10.7 nm) and to
+drop its fringe term, because a full parasitic extraction is meant to add the gate-to-contact and
+gate-to-diffusion coupling instead. The capacitance-only extraction adds the wiring, not that
+coupling. One input finger (9u/0.5u, biased as in the sampling phase, ac at 1 MHz) reads 16.4 fF
+with the kit's default and 11.4 fF with ``pre_layout=0``, a ratio of 0.70, and 32 such fingers a
+side account for the whole difference. Every extracted device therefore carries less overlap
+capacitance than its schematic, so the extracted figures lean to the fast side. The schematic
+runs carry the kit's estimate, and every row that was run on both views is met on both.
