@@ -34,6 +34,8 @@ SCRIPT = "doc/datasheet.py"
 
 TYPICAL = "tt"
 MODEL = "model"
+# the row whose corners are those of the 4 MS/s mode
+FAST_ROW = "settling_fast"
 GAIN = 4
 SAMPLE_RATE = 2e6
 SPECTRUM_POINTS = 4096
@@ -308,9 +310,8 @@ def characteristics(run, rows, corners, values):
     return table, sources
 
 
-def by_corner(rows, corners, values):
-    """Each row judged at every corner, with its value at each."""
-    names = [corner["name"] for corner in corners]
+def by_corner(rows, names, values):
+    """Each row judged at exactly these corners, with its value at each."""
     table = []
     for row in rows:
         found = {where: value for where, value, _ in values[row["name"]]}
@@ -524,7 +525,7 @@ def corner_table(corners):
 
 
 def include_text(name, folder, corners, table, corner_rows, sources, offset_data, noise_data, settle_corners,
-                 with_model, model=None):
+                 with_model, model=None, fast=((), ())):
     mark = f"{SETTLED_AT * 1e9:.0f} ns"
     if len(settle_corners) == 1:
         corners_text = f"{TYPICAL}, which is also the corner with the largest error at {mark}"
@@ -553,6 +554,12 @@ def include_text(name, folder, corners, table, corner_rows, sources, offset_data
     lines += ["The rows that are judged at every corner, with their value at each:", ""]
     lines += list_table(["Characteristic", "Limit", *(corner["name"] for corner in corners)], corner_rows,
                         widths=[40, 12] + [9] * len(corners))
+    fast_names, fast_rows = fast
+    if fast_rows:
+        lines += ["The rows of the 4 MS/s mode, which are the project's own and judged at "
+                  f"{phrase(list(fast_names))}, with their value at each:", ""]
+        lines += list_table(["Characteristic", "Limit", *fast_names], fast_rows,
+                            widths=[40, 12] + [9] * len(fast_names))
     missed = [row["characteristic"] for row in table if row["status"].startswith("missed")]
     if missed:
         lines += ["These rows miss their limit in this run: " + "; ".join(missed) + ".", ""]
@@ -611,7 +618,7 @@ def main():
     # everything is read and checked before anything is written
     corners, rows = load_config()
     if arguments.no_model:
-        rows = [row for row in rows if row["bench"] != MODEL]
+        rows = [row for row in rows if row["bench"] not in (MODEL, MODEL + "_fast")]
     values = read_values(run)
     with_model = not arguments.no_model
     model = None
@@ -641,9 +648,11 @@ def main():
     elif PNG["spectrum"].exists():
         PNG["spectrum"].unlink()
         print(f"removed {PNG['spectrum'].relative_to(ROOT)}, which no longer matches the run")
-    corner_rows = by_corner(rows, corners, values)
+    corner_rows = by_corner(rows, [corner["name"] for corner in corners], values)
+    fast_names = row_named(rows, FAST_ROW)["corners"]
+    fast_rows = by_corner(rows, fast_names, values)
     INCLUDE.write_text(include_text(name, arguments.folder, corners, table, corner_rows, sources, offset_data, noise_data,
-                                    list(settle), with_model, model) + "\n")
+                                    list(settle), with_model, model, (fast_names, fast_rows)) + "\n")
 
     for path in [INCLUDE, *(path for path in PNG.values() if path.exists())]:
         print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
