@@ -16,7 +16,8 @@ atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
+arguments = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
+OUT = Path(arguments[0] if arguments else "build/gds/core.gds")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -27,11 +28,14 @@ LABEL = (30, 25)
 SPACING = {"GatPoly": 0.18, "Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21,
            "Metal5": 0.21, "TopMetal1": 1.64}
 
-PORTS = "vdd vss inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl".split()
+PORTS = "vdd vss inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl vbpf vbnf".split()
 SIGNAL_PAIRS = "fnp/fnn spp/spn gcnp/gcnn gcpp/gcpn outp/outn inp/inn"
 INNER_PAIRS = ("rop/ron rcp/rcn bn_foldp/bn_foldn bn_srcp/bn_srcn bn_cmtailp/bn_cmtailn "
                "bp_foldp/bp_foldn bp_sinkp/bp_sinkn bp_cmtailp/bp_cmtailn")
 PAIRS = [pair.split("/") for pair in f"{SIGNAL_PAIRS} {INNER_PAIRS}".split()]
+MATCHED = "fnp fnn spp spn outp outn".split()
+PARTNER = dict(zip(MATCHED[::2], MATCHED[1::2]))
+MISMATCH = 0.5
 
 GRID = 0.005
 LEVEL = 0.6
@@ -85,8 +89,11 @@ def via(bottom, top_layer, x, y, net, rotate=False):
 class Mos:
     def __init__(self, kind, width, length, strips, gate, tie=False):
         self.kind, self.finger, self.length = kind, width, length
-        self.strips, self.gate, self.tie = strips, gate, tie
+        self.strips, self.tie = strips, tie
         self.fingers = len(strips) - 1
+        # a list gives each finger a gate of its own; runs of one net share a strap
+        self.gates = gate if isinstance(gate, list) else [gate] * self.fingers
+        self.gate = self.gates[0]
         self.pitch = length + 0.38
         self.width = snap(self.fingers * self.pitch + 0.3)
         self.x = 0.0
@@ -99,6 +106,15 @@ class Mos:
 
     def centre(self):
         return snap(self.x + self.width / 2)
+
+    def segments(self):
+        runs = []
+        for number, net in enumerate(self.gates):
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = number
+            else:
+                runs.append([net, number, number])
+        return [(net, self.gate_x(first), self.gate_x(last)) for net, first, last in runs]
 
     def cell(self):
         name = "nmosHV" if self.kind == "n" else "pmosHV"
@@ -205,7 +221,8 @@ class Row:
         self.gates, self.drains = Channel(), Channel()
         for device in self.devices:
             if not device.tie:
-                self.gates.points[device.gate].append(device.centre())
+                for net, first, last in device.segments():
+                    self.gates.points[net].append(snap((first + last) / 2))
             for number, net in enumerate(device.strips):
                 self.drains.points[net].append(device.strip_x(number))
 
@@ -228,6 +245,7 @@ class Row:
 
     def draw_device(self, device, y0):
         place(device.cell(), device.x, y0)
+        device.y = y0
         finger, length, gate = device.finger, device.length, device.gate
 
         for number, net in enumerate(device.strips):
@@ -236,28 +254,30 @@ class Row:
             put("Metal1", x - 0.08, y0 + finger - 0.01, x + 0.08, level_y, net)
             via("Metal1", "Metal2", x, level_y, net, rotate=True)
 
-        # gate strap
-        first, last = device.gate_x(0), device.gate_x(device.fingers - 1)
+        # gate straps
         for number in range(device.fingers):
             x = device.gate_x(number)
-            drawn["GatPoly"][gate].append(pya.DBox(x - length / 2, y0 - 0.18, x + length / 2, y0 + finger + 0.18))
+            drawn["GatPoly"][device.gates[number]].append(
+                pya.DBox(x - length / 2, y0 - 0.18, x + length / 2, y0 + finger + 0.18))
             put("Cont", x - 0.08, y0 - 0.41, x + 0.08, y0 - 0.25)
-        put("GatPoly", first - length / 2, y0 - 0.48, last + length / 2, y0 - 0.18, gate)
-        left, right = first - 0.13, last + 0.13
-        if right - left < 0.5:
-            # a one-finger strap under a via is below the Metal1 minimum area
-            left, right = device.centre() - 0.25, device.centre() + 0.25
-        if device.tie:
-            x = device.strip_x(0)
-            left = x - 0.08
-            put("Metal1", x - 0.08, y0 - 0.46, x + 0.08, y0 + 0.01, gate)
-        put("Metal1", left, y0 - 0.46, right, y0 - 0.25, gate)
-        if device.tie:
-            return
-        x, level_y = device.centre(), self.gates.y[gate]
-        if level_y < y0 - 0.4:
-            put("Metal1", x - 0.105, level_y, x + 0.105, y0 - 0.3, gate)
-        via("Metal1", "Metal2", x, level_y, gate)
+        for gate, first, last in device.segments():
+            centre = snap((first + last) / 2)
+            put("GatPoly", first - length / 2, y0 - 0.48, last + length / 2, y0 - 0.18, gate)
+            left, right = first - 0.13, last + 0.13
+            if right - left < 0.5:
+                # a one-finger strap under a via is below the Metal1 minimum area
+                left, right = centre - 0.25, centre + 0.25
+            if device.tie:
+                x = device.strip_x(0)
+                left = x - 0.08
+                put("Metal1", x - 0.08, y0 - 0.46, x + 0.08, y0 + 0.01, gate)
+            put("Metal1", left, y0 - 0.46, right, y0 - 0.25, gate)
+            if device.tie:
+                continue
+            level_y = self.gates.y[gate]
+            if level_y < y0 - 0.4:
+                put("Metal1", centre - 0.105, level_y, centre + 0.105, y0 - 0.3, gate)
+            via("Metal1", "Metal2", centre, level_y, gate)
 
 
 class Band:
@@ -413,13 +433,16 @@ class Caps:
 # ota
 
 def ota_rows():
+    # The steered fingers sit three a side in each end device, and the right device mirrors the
+    # left one, so that the steered halves of fnp and fnn share a centroid.
     sinks = Row([
-        Mos("n", 5.3, 2, enclosed(["fnp", "fnn", "fnp"], "vss"), "vctl"),
+        Mos("n", 5.3, 2, ended(alternating("fnp", "fnn", 4), "vss"), "vctl"),
         Mos("n", 5.3, 2, ended(alternating("fnp", "fnn", 8), "vss"), "vbcm"),
-        Mos("n", 5.3, 2, enclosed(["fnn", "fnp", "fnn"], "vss"), "vctl"),
+        Mos("n", 5.3, 2, ended(alternating("fnn", "fnp", 4), "vss"), "vctl"),
     ])
+    fast_sinks = Row([Mos("n", 5.3, 2, ended(alternating("fnp", "fnn", 14), "vss"), "vbnf")])
     sides = {"a": ("outp", "gcnp", "fnp"), "b": ("outn", "gcnn", "fnn")}
-    ncas = Row([unit("n", 6.25, 0.5, 2, *sides[k]) for k in "abbaabba"])
+    ncas = Row([unit("n", 6.25, 0.5, 4, *sides[k]) for k in "abbaabba"])
 
     # input pair: two rows, cross-coupled, a dummy at each end
     sides = {"a": ("fnn", "inp", "tail"), "b": ("fnp", "inn", "tail")}
@@ -433,10 +456,21 @@ def ota_rows():
     pair = Island([pair_row("abba"), pair_row("baab")], "tail")
 
     sides = {"a": ("outp", "gcpp", "spp"), "b": ("outn", "gcpn", "spn")}
-    pcas = Row([unit("p", 10.415, 0.5, 2, *sides[k]) for k in "abbaabbaabba"], well="vdd")
-    drains = "spp tail spp spn tail spp tail tail spn tail spp spn tail spn".split()
-    sources = Row([Mos("p", 16, 2, ended(drains, "vdd"), "vbp")], well="vdd")
-    return sinks, ncas, pair, pcas, sources
+    pcas = Row([unit("p", 10.415, 0.5, 4, *sides[k]) for k in "abbaabbaabba"], well="vdd")
+
+    # Tail and top sources take turns on vbp and vbpf finger by finger, so every drain strip has
+    # one finger of each mode. The turn skips at the middle source strip, which gives the end
+    # fingers of the lower row to vbp and those of the upper row to vbpf, and the upper row is the
+    # lower one mirrored with spp and spn exchanged. Each mode then has 7 fingers on spp and on
+    # spn, 0.14 finger apart, and 12 on the tail, centred between them.
+    def by_mode(first, second):
+        return [(first, second)[(k + (k > 12)) % 2] for k in range(26)]
+
+    lower = "spp tail spn tail spp spn tail spp tail spn tail spp tail spn".split()
+    upper = [{"spp": "spn", "spn": "spp"}.get(net, net) for net in reversed(lower)]
+    sources = Row([Mos("p", 16, 2, ended(lower, "vdd"), by_mode("vbp", "vbpf"))], well="vdd")
+    fast_sources = Row([Mos("p", 16, 2, ended(upper, "vdd"), by_mode("vbpf", "vbp"))], well="vdd")
+    return fast_sinks, sinks, ncas, pair, pcas, sources, fast_sources
 
 
 # boostn
@@ -528,7 +562,8 @@ def cmfb_rows():
 
 cmfb_caps, cmfb_nmos, cmfb_pmos = cmfb_rows()
 bn_lower, bn_upper, bn_caps, bn_mirrors, bn_small, bn_pair = boostn_rows()
-sinks, ncas, pair, pcas, sources = ota_rows()
+ota = ota_rows()
+fast_sinks, sinks, ncas, pair, pcas, sources, fast_sources = ota
 bp_small, bp_sinks, bp_left, bp_right, bp_mirrors, bp_upper = boostp_rows()
 
 stack = [
@@ -536,15 +571,16 @@ stack = [
     cmfb_pmos, Band("n", "vdd", "vdd"), bn_small, bn_mirrors, Band("n", "vdd", "vdd"),
     Spacer(2.0), Band("n", "bn_tail", "bn_tail"), bn_pair, Spacer(1.0),
     Band("p", "vss"), bn_upper, bn_caps, bn_lower, Band("p", "vss"),
-    sinks, Band("p", "vss"), ncas, pair, Spacer(1.0),
-    pcas, Band("n", "vdd", "vdd"), sources, Band("n", "vdd", "vdd"), bp_upper, bp_mirrors, Spacer(1.0),
+    fast_sinks, sinks, Band("p", "vss"), ncas, pair, Spacer(1.0),
+    pcas, Band("n", "vdd", "vdd"), sources, fast_sources, Band("n", "vdd", "vdd"), bp_upper, bp_mirrors,
+    Spacer(1.0),
     Band("p", "vss"), bp_small, bp_sinks, Band("p", "vss"), bp_left, bp_right, Band("p", "vss"),
 ]
 
 # columns on Metal3, x in um
 columns.update({
     "vss": [-36.5, 36.5], "vdd": [-37.5, 37.5], "vctl": [-7.0, 7.0], "tail": [-19.5, 19.5],
-    "vbcm": [0.6], "vcm": [0.0], "vbp": [0.0], "ibp": [0.0], "ibn": [-16.0], "vbcn": [6.0], "vbcp": [10.0],
+    "vbcm": [0.6], "vcm": [0.0], "vbp": [0.0], "vbpf": [1.0], "vbnf": [-1.5], "ibp": [0.0], "ibn": [-16.0], "vbcn": [6.0], "vbcp": [10.0],
     "bn_stack": [24.0], "bn_tail": [-4.5], "bn_cmfb": [5.0], "bn_cmdump": [-11.4], "bn_cn": [-14.0],
     "bn_cp": [14.6], "bp_bp": [14.0], "bp_cp": [15.0], "bp_cn": [19.0], "bp_tail": [-3.0],
     "bp_sinkp": [5.8], "bp_sinkn": [7.0], "bp_cmtailp": [4.0], "bp_cmtailn": [-4.0],
@@ -592,8 +628,31 @@ def build():
         top.shapes(layout.layer(*LABEL)).insert(pya.DText(net, pya.DTrans(columns[net][0], ys[len(ys) // 2])))
 
 
+def centroids():
+    positive = {negative: positive for positive, negative in PAIRS}
+    sums = defaultdict(lambda: [0.0, 0.0, 0])
+    rows = [row for item in ota for row in getattr(item, "rows", [item])]
+    for device in (device for row in rows for device in row.devices):
+        for number, gate in enumerate(device.gates):
+            for net in set(device.strips[number:number + 2]) & set(MATCHED):
+                total = sums[positive.get(gate, gate), net]
+                total[0] += device.gate_x(number)
+                total[1] += device.y + device.finger / 2
+                total[2] += 1
+    return {key: (x / count, y / count, count) for key, (x, y, count) in sums.items()}
+
+
 def problems():
     found = []
+
+    # in the ota, each gate of a side drives both halves of a pair with one centroid
+    centre = centroids()
+    for (gate, net), (xp, yp, count_p) in sorted(centre.items()):
+        if net in PARTNER:
+            xn, yn, count_n = centre.get((gate, PARTNER[net]), (0, 0, 0))
+            if count_p != count_n or abs(xp - xn) > MISMATCH or abs(yp - yn) > MISMATCH:
+                found.append(f"{gate} drives {net} with {count_p} fingers at {xp:.2f}, {yp:.2f} um and "
+                             f"{PARTNER[net]} with {count_n} at {xn:.2f}, {yn:.2f} um")
     seen = defaultdict(int)
     for channel in channels:
         for net in channel.y:
@@ -618,6 +677,9 @@ def problems():
 
 if __name__ == "__main__":
     build()
+    if "--centroids" in sys.argv:
+        for (gate, net), (x, y, count) in sorted(centroids().items()):
+            print(f"{gate:6} {net:5} {count:3} fingers at {x:7.2f} {y:7.2f} um")
     if trouble := problems():
         print("\n".join(trouble[:50]))
         raise SystemExit(f"core: {len(trouble)} problems, no layout written")
