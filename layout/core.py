@@ -35,7 +35,7 @@ INNER_PAIRS = ("rop/ron rcp/rcn bn_foldp/bn_foldn bn_srcp/bn_srcn bn_cmtailp/bn_
 PAIRS = [pair.split("/") for pair in f"{SIGNAL_PAIRS} {INNER_PAIRS}".split()]
 MATCHED = "fnp fnn spp spn outp outn".split()
 PARTNER = dict(zip(MATCHED[::2], MATCHED[1::2]))
-MISMATCH = 0.5
+CENTROID_LIMIT = 0.5
 
 GRID = 0.005
 LEVEL = 0.6
@@ -187,15 +187,16 @@ class Channel:
             else:
                 self.level[net] = len(ends)
                 ends.append(x1)
-        # A main signal pair takes two levels of its own above an empty one, so that both halves
-        # have the same neighbours. The halves take turns on the lower level.
+        # A main signal pair takes two levels of its own with an empty one below and between them,
+        # so that both halves have the same neighbours and little capacitance to each other. The
+        # halves take turns on the lower level.
         count = len(ends)
         for pair in signal:
             count += 1 if count else 0
             lower, upper = pair if turns[pair[0]] % 2 == 0 else pair[::-1]
             turns[pair[0]] += 1
-            self.level[lower], self.level[upper] = count, count + 1
-            count += 2
+            self.level[lower], self.level[upper] = count, count + 2
+            count += 3
         self.levels = max(count, 1)
 
     def draw(self, level_y):
@@ -246,7 +247,7 @@ class Row:
     def draw_device(self, device, y0):
         place(device.cell(), device.x, y0)
         device.y = y0
-        finger, length, gate = device.finger, device.length, device.gate
+        finger, length = device.finger, device.length
 
         for number, net in enumerate(device.strips):
             x, level_y = device.strip_x(number), self.drains.y[net]
@@ -572,15 +573,16 @@ stack = [
     Spacer(2.0), Band("n", "bn_tail", "bn_tail"), bn_pair, Spacer(1.0),
     Band("p", "vss"), bn_upper, bn_caps, bn_lower, Band("p", "vss"),
     fast_sinks, sinks, Band("p", "vss"), ncas, pair, Spacer(1.0),
-    pcas, Band("n", "vdd", "vdd"), sources, fast_sources, Band("n", "vdd", "vdd"), bp_upper, bp_mirrors,
-    Spacer(1.0),
+    pcas, Band("n", "vdd", "vdd"), sources, Band("n", "vdd", "vdd"), fast_sources, Band("n", "vdd", "vdd"),
+    bp_upper, bp_mirrors, Spacer(1.0),
     Band("p", "vss"), bp_small, bp_sinks, Band("p", "vss"), bp_left, bp_right, Band("p", "vss"),
 ]
 
 # columns on Metal3, x in um
 columns.update({
     "vss": [-36.5, 36.5], "vdd": [-37.5, 37.5], "vctl": [-7.0, 7.0], "tail": [-19.5, 19.5],
-    "vbcm": [0.6], "vcm": [0.0], "vbp": [0.0], "vbpf": [1.0], "vbnf": [-1.5], "ibp": [0.0], "ibn": [-16.0], "vbcn": [6.0], "vbcp": [10.0],
+    "vbcm": [0.6], "vcm": [0.0], "vbp": [0.0], "vbpf": [1.0], "vbnf": [-1.5], "ibp": [0.0], "ibn": [-16.0],
+    "vbcn": [6.0], "vbcp": [10.0],
     "bn_stack": [24.0], "bn_tail": [-4.5], "bn_cmfb": [5.0], "bn_cmdump": [-11.4], "bn_cn": [-14.0],
     "bn_cp": [14.6], "bp_bp": [14.0], "bp_cp": [15.0], "bp_cn": [19.0], "bp_tail": [-3.0],
     "bp_sinkp": [5.8], "bp_sinkn": [7.0], "bp_cmtailp": [4.0], "bp_cmtailn": [-4.0],
@@ -650,7 +652,7 @@ def problems():
     for (gate, net), (xp, yp, count_p) in sorted(centre.items()):
         if net in PARTNER:
             xn, yn, count_n = centre.get((gate, PARTNER[net]), (0, 0, 0))
-            if count_p != count_n or abs(xp - xn) > MISMATCH or abs(yp - yn) > MISMATCH:
+            if count_p != count_n or abs(xp - xn) > CENTROID_LIMIT or abs(yp - yn) > CENTROID_LIMIT:
                 found.append(f"{gate} drives {net} with {count_p} fingers at {xp:.2f}, {yp:.2f} um and "
                              f"{PARTNER[net]} with {count_n} at {xn:.2f}, {yn:.2f} um")
     seen = defaultdict(int)
