@@ -343,7 +343,9 @@ def ring(x0, y0, x1, y1, width, net, substrate):
 
 
 class Island:
-    MARGIN, RING, WELL = 1.0, 0.7, 0.8
+    # The drain lines of one row face the gate lines of the next, where only one half of each pair
+    # would couple. The gap keeps that unbalanced gate-drain capacitance small.
+    MARGIN, RING, WELL, GAP = 1.0, 0.7, 0.8, 1.2
 
     def __init__(self, rows, net):
         self.rows, self.net, self.well = rows, net, None
@@ -359,7 +361,7 @@ class Island:
 
     def height(self):
         self.heights = [row.height() for row in self.rows]
-        return snap(sum(self.heights) + 2 * self.edge + 0.6)
+        return snap(sum(self.heights) + self.GAP * (len(self.rows) - 1) + 2 * self.edge + 0.6)
 
     def extent(self):
         return self.outer
@@ -370,7 +372,7 @@ class Island:
         position = y + self.edge + 0.3
         for row, size in zip(self.rows, self.heights):
             row.draw(position)
-            position += size
+            position += size + self.GAP
 
         # well ring inside the well, substrate ring outside it
         (nx0, nx1), ny0, ny1 = self.inner, y + w + 2 * n, y_top - w - 2 * n
