@@ -471,9 +471,9 @@ def ota_rows():
 
     lower = "spp tail spn tail spp spn tail spp tail spn tail spp tail spn".split()
     upper = [{"spp": "spn", "spn": "spp"}.get(net, net) for net in reversed(lower)]
-    sources = Row([Mos("p", 16, 2, ended(lower, "vdd"), by_mode("vbp", "vbpf"))], well="vdd")
-    fast_sources = Row([Mos("p", 16, 2, ended(upper, "vdd"), by_mode("vbpf", "vbp"))], well="vdd")
-    return fast_sinks, sinks, ncas, pair, pcas, sources, fast_sources
+    lower_sources = Row([Mos("p", 16, 2, ended(lower, "vdd"), by_mode("vbp", "vbpf"))], well="vdd")
+    upper_sources = Row([Mos("p", 16, 2, ended(upper, "vdd"), by_mode("vbpf", "vbp"))], well="vdd")
+    return fast_sinks, sinks, ncas, pair, pcas, lower_sources, upper_sources
 
 
 # boostn
@@ -566,7 +566,7 @@ def cmfb_rows():
 cmfb_caps, cmfb_nmos, cmfb_pmos = cmfb_rows()
 bn_lower, bn_upper, bn_caps, bn_mirrors, bn_small, bn_pair = boostn_rows()
 ota = ota_rows()
-fast_sinks, sinks, ncas, pair, pcas, sources, fast_sources = ota
+fast_sinks, sinks, ncas, pair, pcas, lower_sources, upper_sources = ota
 bp_small, bp_sinks, bp_left, bp_right, bp_mirrors, bp_upper = boostp_rows()
 
 stack = [
@@ -575,8 +575,8 @@ stack = [
     Spacer(2.0), Band("n", "bn_tail", "bn_tail"), bn_pair, Spacer(1.0),
     Band("p", "vss"), bn_upper, bn_caps, bn_lower, Band("p", "vss"),
     fast_sinks, sinks, Band("p", "vss"), ncas, pair, Spacer(1.0),
-    pcas, Band("n", "vdd", "vdd"), sources, Band("n", "vdd", "vdd"), fast_sources, Band("n", "vdd", "vdd"),
-    bp_upper, bp_mirrors, Spacer(1.0),
+    pcas, Band("n", "vdd", "vdd"), lower_sources, Band("n", "vdd", "vdd"),
+    upper_sources, Band("n", "vdd", "vdd"), bp_upper, bp_mirrors, Spacer(1.0),
     Band("p", "vss"), bp_small, bp_sinks, Band("p", "vss"), bp_left, bp_right, Band("p", "vss"),
 ]
 
