@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS ?= build/gds/core.gds
 
-.PHONY: all stage test check build layout rules signoff pending crossings datasheet clean
+.PHONY: all stage test check build layout rules signoff pending crossings wires wires-update datasheet clean
 
 all: stage
 
@@ -20,7 +20,7 @@ test:
 check: build test rules
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-build: layout
+build: layout wires
 	$(PYTHON) -m compileall -q notaboost benches rules layout crossings
 
 # the core's layout, drawn by its script with the kit's PCells
@@ -46,6 +46,15 @@ pending:
 # writes doc/crossings.rst and fails where a row is missed
 crossings: layout
 	$(PYTHON) crossings/run.py
+
+# the drawn core's capacitance for the loop benches, typed out from its extraction into build/;
+# signoff holds the committed copy in benches/ equal to it, and `make wires-update` renews that copy
+wires: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) benches/core_wires.py build/extracted/core.spice build/wires/core_wires.spice
+
+wires-update: wires
+	cp build/wires/core_wires.spice benches/core_wires.spice
 
 # tables and curves of doc/datasheet.rst from the stage's last signoff run
 datasheet:

@@ -10,4 +10,7 @@ xboostn vdd vss fnp fnn gnap gnan gnbp gnbn vbcn ibn boostn
 xboostp vdd vss spp spn gpap gpan gpbp gpbn vbcp ibp boostp
 xcmfb vdd vss outp outn vcm vbcm vca p1 p1b p2 p2b cmfb
 xsampler vdd vss vinp vinn yap yan outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb sampler
+
+* the drawn core's capacitance, which its blocks' schematics do not carry
+.include core_wires.spice
 .ends open_stage
