@@ -448,3 +448,17 @@ with the kit's default and 11.4 fF with ``pre_layout=0``, a ratio of 0.70, and 3
 side account for the whole difference. Every extracted device therefore carries less overlap
 capacitance than its schematic, so the extracted figures lean to the fast side. The schematic
 runs carry the kit's estimate, and every row that was run on both views is met on both.
+
+Drawn capacitance in the loop benches
+-------------------------------------
+
+The loop benches reach inside the core, so they wire the stage from the blocks' schematics and
+never saw the drawn core. They now include benches/core_wires.spice, which core_wires.py types out
+from the core's extraction (``make wires``): every extracted capacitor is placed between the same
+nets of the open stage, a cut net on the side of the block that drives it, and the blocks' inner
+nets (x1_n in the extraction) by their hierarchical names (x1.n), which ngspice joins to the
+flattened inner node. signoff holds the committed copy equal to one typed out from the layout of
+the same run. On the layout of commit b70e5f6 with the boosters of that commit,
+``signoff sim ... loop_boostn --corner tt`` gave a crossover of 71.9 MHz and a common-mode crossover
+of 21.1 MHz without the wires, and 54.6 and 17.0 MHz with them, so the drawn load on the booster
+outputs and its common-mode node is a quarter of what they drive, as the review expected.
