@@ -93,12 +93,25 @@ extraction, and this row on the extraction with the schematic bias generator.
 | p1e, p1eb | clock | early sampling phase, falls 3 ns before p1 |
 | p2, p2b | clock | amplification phase |
 | p2e, p2eb | clock | early amplification phase for the ADC switch, falls 3 ns before p2 |
+| fast, fastb | input, static | low: 2 MS/s; high (vdd): 4 MS/s with the ota's currents doubled |
 
 ## Clocks
 
 The period is 500 ns. p1 is high from 0 to 244 ns, p2 from 250 to 494 ns, with 1 ns edges.
 p1e and p2e rise with p1 and p2 and fall 3 ns before them, so the top plates of Cs are released
 before the input switch opens, and the ADC switch opens before Sxy and Sbb disturb the output.
+
+## Fast mode
+
+With `fast` high the stage converts at 4 MS/s. The period is then 250 ns, p1 is high from 0 to
+119 ns and p2 from 125 to 244 ns, and p1e and p2e again fall 3 ns earlier. The ADC capacitor is
+read when p2e falls, so settling is judged 115 ns into p2. The pin switches in a second set of
+tail, top-source and sink fingers, which doubles the ota's currents at the same effective
+voltages, and the cascodes are twice as wide so that they keep theirs. The added fingers have
+gate lines of their own (vbpf, vbnf), each driven by its own diode and held at its rail while the
+mode is off, so no line that the running stage uses takes their gate charge. The clock period and
+`fast` change together at the start of a sampling phase, and the third conversion after a change
+is within 0.025 % of the settled one.
 
 ## Blocks
 
@@ -108,7 +121,7 @@ before the input switch opens, and the ADC switch opens before Sxy and Sbb distu
 | boostn | cells/boostn.spice | PMOS-input folded-cascode booster of the NMOS cascodes, with its own CMFB |
 | boostp | cells/boostp.spice | NMOS-input folded-cascode booster of the PMOS cascodes, with its own CMFB |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback, refreshed in p1 |
-| bias | cells/bias.spice | cascode bias generator fed by iref, with the replicas that set the cascode levels |
+| bias | cells/bias.spice | cascode bias generator fed by iref, with the replicas that set the cascode levels and the switched lines of the fast mode |
 | sampler | cells/sampler.spice | Cs, Cf, Cx, the switches and the ADC transmission gates |
 | core | cells/core.spice | ota, boostn, boostp and cmfb connected; drawn by layout/core.py |
 | stage | cells/stage.spice | core, bias and sampler connected |
@@ -149,13 +162,22 @@ settle run.
 | dcgain | DC sweep of the output level under the DC law of the capacitive nodes | extracted |
 | noise | kT/C of Cs and Cf and .noise in both held phases, with the main loop cut outside the core | extracted |
 | startup | a supply ramp, then the 20th sample | extracted |
-| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and settle | extracted core; booster loops on the schematic |
+| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and settle | extracted core; booster loops on the schematic with the drawn capacitance |
 | headroom | vds - vdsat of the cascodes, booster outputs and booster tails at -1, 0 and +1 V | schematic |
-| loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic |
+| loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic with the drawn capacitance |
+| mode_change | four changes of `fast`, both directions, in p1 and in p2, with full-scale steps | extracted |
+
+Every bench but mode_change has a twin with the suffix _fast, which runs it with `fast` high and,
+where the stage is clocked, with the 250 ns clocks.
 
 The benches that instantiate the core whole get its extraction (capacitances, from signoff's
 extraction of build/gds/core.gds); headroom and the loop benches reach inside the core and use
-its blocks' schematics, as do the bias generator and the sampler in every bench. The DC gain
+its blocks' schematics, as do the bias generator and the sampler in every bench. The loop benches
+carry the drawn core's capacitance, which benches/core_wires.py types out from the extraction
+into benches/core_wires.spice (`make wires-update`); signoff holds that copy equal to one typed out
+in the same run. The extraction gives every device ``pre_layout=0``, which drops the overlap and
+fringe capacitance that the kit's model estimates for a schematic, so the extracted core's device
+capacitance is lower than the schematic's (the input pair's by 30 %). The DC gain
 is read with a 10 Gohm shunt on every node, which the operating point needs at the cold corners,
 so it is a lower bound, 2 to 6 dB below the unloaded gain.
 
@@ -165,7 +187,7 @@ signed off. There are two configurations:
 
 | Configuration | What it judges |
 |---|---|
-| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the planted boostn faults, and two aimed at the model: the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
+| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, at tt, ss_hot, ff_cold and ff_hot with the limits of the 2 MS/s rows, and the mode change at every corner; the planted boostn faults, the fast-line pull-up of the wrong polarity, and two aimed at the model: the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
 
 What is not met yet is listed in signoff/pending, which CI prints.
@@ -178,6 +200,7 @@ lines. Their tests type out small layouts that must pass and fail each rule.
 |---|---|
 | `make` | the core's layout, then the settle bench of the whole stage at tt, figures printed |
 | `make layout` | build/gds/core.gds from layout/core.py |
+| `make wires` | the drawn core's capacitance for the loop benches, typed out into build/wires; `make wires-update` copies it to benches/ |
 | `make test` | tests of the measurement package and of the layout checks |
 | `make rules` | the layout checks on build/gds/core.gds |
 | `make check` | everything CI runs: layout, tests, layout checks, `signoff run` on every configuration, the pending list |
