@@ -6,7 +6,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 of the longest run). The table keeps each fault that could be shown, the fix taken and the
 bench or run that covers it. Cases 12 and 13 came from a second reading of the plan against the
 specification, and cases 14 to 18 from a review of the first cut, whose reviewer probed its
-operating points at every corner.
+operating points at every corner. Cases 19 to 22 came from a reading of the drawn core, its
+benches and the model, and cases 23 to 27 from a reading of the fast-mode plan against the landed
+cells and the kit's model parameters.
 
 Where a cover names a bench, it is a bench of ``signoff/notaboost.toml`` and is judged at every
 corner of that configuration unless its row names fewer.
@@ -162,3 +164,78 @@ corner of that configuration unless its row names fewer.
      - low
      - Follows from case 17.
      - settle (``error_stretch_pct``), the settling_stretch row
+   * - 19
+     - THD was never run where its worst corner and mismatch meet. Its error comes from the kick
+       of Sadc against half-size dummies, whose split moves with the corner, yet the mismatch run
+       was at tt only and the crossings left thd out, so the skewed processes never ran it.
+     - medium
+     - The crossings script runs thd at sf_hot, sf_cold, fs_hot and fs_cold, and with five
+       mismatch samples at ff_cold and ff_hot, keeping every result with its failures.
+     - ``make crossings``, doc/crossings.rst
+   * - 20
+     - No loop margin was taken on the drawn core. The loop benches wire the stage from the
+       blocks' schematics, and the booster outputs and their common-mode nodes gain 10 to 25 %
+       of drawn load. The extracted ota input also read 0.39 pF against 0.49 pF, with the cause
+       not found.
+     - medium
+     - The cause is the extraction's ``pre_layout=0``, which drops the devices' overlap and
+       fringe capacitance (design notes). The loop benches carry every extracted capacitor of
+       the core, typed out by benches/core_wires.py, with the blocks' inner nets reached by
+       hierarchical name, and signoff holds the copy equal to a fresh one. The bias generator
+       carries estimated wire loads.
+     - every loop bench in both modes; the rebuilt check of benches/core_wires.spice; the noise
+       bench prints cin_pf
+   * - 21
+     - The DC gain of 120 dB and more was solved at the configuration's reltol of 1e-4 and a
+       vntol of 1 uV, while the input moves by about 40 nV between sweep points.
+     - low
+     - The dcgain deck solves at reltol 1e-6 and vntol 0.1 nV; at ff_cold reltol 1e-7 gave the
+       same gain, and the loose figures were within 0.4 dB.
+     - dcgain and dcgain_fast; design notes
+   * - 22
+     - The CMFB-steered sink fingers were not common-centroid (fnp four in the left device and two
+       in the right, fnn the reverse).
+     - low
+     - Three and three at both ends of each side. The layout script refuses to write a core whose
+       matched halves differ in finger count or centroid by more than 0.5 um.
+     - ``make layout``, LVS in signoff/core.toml, the offset row
+   * - 23
+     - Fingers switched onto running bias lines take their gate charge from them. vbp would step
+       about 0.22 V and recover with a time constant near 360 ns, and steered sinks added on vctl
+       would lift the output common mode by up to 0.36 V.
+     - high
+     - The added fingers have lines of their own (vbpf, vbnf), each from its own diode and held
+       at its rail while off; the mirror that feeds vbpf is steered, never switched; the steered
+       sinks stay six fingers a side; the replica's cascodes take their gates through local
+       filters.
+     - mode_change at every corner, printing vbp, vbcm, vctl, nlev and the output common mode
+       each period
+   * - 24
+     - A mode-change row against four times the input fails without any change, since gain error
+       and offset alone reach 0.04 % at full scale, and a 2 MS/s stage kept on 250 ns clocks
+       could never pass.
+     - high
+     - The third conversion after a change is judged against the same input's settled
+       conversion later in the same run, under the start-up bench's guard on gain and common
+       mode, and the period changes with the pin.
+     - mode_change; the planted fast-line pull-up of the wrong polarity, which settling_fast
+       catches
+   * - 25
+     - 1.5 times the current raises the moderately inverted pair's gm only 1.27 times, so the
+       fast mode would settle near 110 ns against 115 ns.
+     - medium
+     - The fast mode doubles the ota's currents.
+     - settle_fast (``settle_ns``, ``tau_ns``), the model in fast mode
+   * - 26
+     - A row on the side-to-side Cs/Cf match of a drawn sampler cannot be shown by a nominal
+       extraction, and a row on nlev and plev passes with the wrong diode.
+     - medium
+     - Belongs to the drawing of the sampler and the bias generator, which is later work.
+     - not built yet, listed in signoff/pending
+   * - 27
+     - Wider cascodes load the boosters, so boostp's crossover falls below 60 MHz and boostn's
+       toward it.
+     - low
+     - The boosters were resized and every 2 MS/s row runs again on the changed stage.
+     - loop_boostn and loop_boostp in both modes, with the drawn capacitance
+
