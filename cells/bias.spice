@@ -72,19 +72,19 @@ xrfm cmd vbcm vss rhigh w=0.5u l=11u
 xcfm vbcm vss cap_cmim w=18.26u l=18.26u
 
 * fast tail and top-source line
-* its own diode, six times the reference finger at six times its current, so vbpf sits at the
-* level of vbp and the added fingers at the same veff of 0.5 V. There is no filter resistor:
-* the diode's 4 kohm with about 5 pF of gates is about 20 ns, and the 60 uA slews the line
-* off vdd, so it comes within 5 mV of its level 120 ns (ss_cold) to 150 ns (ss_hot) after fast
-* rises. At the first cut's 30 uA this took 200 to 245 ns. Noise and kick on the line are common
-* to both sides, as on vbp.
+* its own diode, three times the reference finger at three times its current, so vbpf sits at the
+* level of vbp and the added fingers at the same veff of 0.5 V. There is no filter resistor: the
+* 30 uA slews the line off vdd and the diode's 8 kohm settles it with the gates, so it comes within
+* 5 mV of its level 200 ns (ss_cold) to 245 ns (ss_hot) after fast rises, inside one fast period.
+* 60 uA brought that to 150 ns, but the stage's held operating point at ss_cold then failed in
+* the booster loop bench. Noise and kick on the line are common to both sides, as on vbp.
 * The mirror current is steered, never switched off, so the running vbn line sees no change of
-* gate charge when the mode changes; in the 2 MS/s mode it costs 60 uA of supply.
-xnpf mpf vbn vss vss sg13_hv_nmos w=31.8u l=6u ng=6
-* steering pair, 4u to pass the 60 uA with a small drop, so mpf sits near one level in both modes
-xspf vbpf fast mpf vss sg13_hv_nmos w=4u l=0.45u ng=1
-xdpf vdd fastb mpf vss sg13_hv_nmos w=4u l=0.45u ng=1
-xprf vbpf vbpf vdd vdd sg13_hv_pmos w=96u l=6u ng=6
+* gate charge when the mode changes; in the 2 MS/s mode it costs 30 uA of supply.
+xnpf mpf vbn vss vss sg13_hv_nmos w=15.9u l=6u ng=3
+* steering pair, 2u, so mpf sits near one level in both modes
+xspf vbpf fast mpf vss sg13_hv_nmos w=2u l=0.45u ng=1
+xdpf vdd fastb mpf vss sg13_hv_nmos w=2u l=0.45u ng=1
+xprf vbpf vbpf vdd vdd sg13_hv_pmos w=48u l=6u ng=3
 * held at vdd while the mode is off; about 1.5 kohm, under 10 ns with the line
 xupf vbpf fast vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 

@@ -64,9 +64,10 @@ xmp12 cmfb cmfb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 xmp13 cmdump cmdump vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 
 * output compensation
-* 54 fF a side with the cascode gates puts the unity-gain frequency inside the main loop at 71 to
-* 111 MHz over the corners, between the closed loop and a third of the folding pole
-xcop gcnp vss cap_cmim w=6u l=6u
-xcon gcnn vss cap_cmim w=6u l=6u
+* 12 fF a side with the cascode gates and their drawn wiring puts the unity-gain frequency inside
+* the main loop between the closed loop and a third of the folding pole; it was 54 fF before the
+* cascodes doubled in width, and 27 fF until the loop benches carried the drawn load
+xcop gcnp vss cap_cmim w=2.83u l=2.83u
+xcon gcnn vss cap_cmim w=2.83u l=2.83u
 
 .ends
