@@ -1,15 +1,15 @@
 * typed out by core_wires.py from the extraction of the core that layout/core.py draws, do not edit
-* 1471 fF in all; inner nets of the blocks are reached by their hierarchical names
+* 1465 fF in all; inner nets of the blocks are reached by their hierarchical names
 cw0 fnn fnp 1.451e-14
-cw1 fnn gnan 5.719e-15
+cw1 fnn gnan 5.465e-15
 cw2 fnn gnap 7.997e-16
 cw3 fnn outn 6.486e-15
 cw4 fnn outp 7.474e-16
 cw5 fnn vbcm 1.805e-15
 cw6 fnn vbnf 2.834e-15
-cw7 fnn vca 2.857e-15
+cw7 fnn vca 2.795e-15
 cw8 fnn vdd 5.64e-18
-cw9 fnn vss 1.706e-14
+cw9 fnn vss 1.691e-14
 cw10 fnn xboostn.cmdump 2.24e-18
 cw11 fnn xboostn.cmfb 3.877e-17
 cw12 fnn xboostn.cmtailn 8.32e-17
@@ -22,15 +22,15 @@ cw18 fnn xota.tail 2.224e-14
 cw19 fnn ybn 7.215e-15
 cw20 fnn ybp 8.469e-16
 cw21 fnp gnan 3.117e-16
-cw22 fnp gnap 5.493e-15
+cw22 fnp gnap 5.24e-15
 cw23 fnp gpap 1.04e-18
 cw24 fnp outn 2.549e-15
 cw25 fnp outp 7.256e-15
 cw26 fnp vbcm 1.953e-15
 cw27 fnp vbnf 2.813e-15
-cw28 fnp vca 5.073e-15
+cw28 fnp vca 5.011e-15
 cw29 fnp vdd 8.75e-18
-cw30 fnp vss 1.633e-14
+cw30 fnp vss 1.618e-14
 cw31 fnp xboostn.cmdump 3.919e-17
 cw32 fnp xboostn.cmfb 6.215e-17
 cw33 fnp xboostn.cmtailn 3.074e-17
@@ -44,50 +44,50 @@ cw40 fnp xboostn.tail 2.542e-15
 cw41 fnp xota.tail 2.31e-14
 cw42 fnp ybn 6.366e-16
 cw43 fnp ybp 6.477e-15
-cw44 gnan gnap 4.513e-15
+cw44 gnan gnap 4.509e-15
 cw45 gnan ibn 2.605e-15
-cw46 gnan outn 2.395e-15
+cw46 gnan outn 2.388e-15
 cw47 gnan outp 1.852e-16
-cw48 gnan vbcm 3.272e-16
+cw48 gnan vbcm 3.214e-16
 cw49 gnan vbcn 2.059e-17
 cw50 gnan vbnf 1.821e-16
-cw51 gnan vca 3.804e-16
+cw51 gnan vca 3.501e-16
 cw52 gnan vdd 1.257e-15
-cw53 gnan vss 1.654e-14
+cw53 gnan vss 1.58e-14
 cw54 gnan xboostn.cmdump 1.112e-16
 cw55 gnan xboostn.cmfb 7.175e-17
-cw56 gnan xboostn.cmtailn 4.218e-16
-cw57 gnan xboostn.cmtailp 3.63e-17
+cw56 gnan xboostn.cmtailn 3.881e-16
+cw57 gnan xboostn.cmtailp 3.491e-17
 cw58 gnan xboostn.cn 1.022e-16
-cw59 gnan xboostn.cp 4.7e-16
-cw60 gnan xboostn.foldn 6.226e-16
-cw61 gnan xboostn.foldp 2.824e-16
+cw59 gnan xboostn.cp 4.669e-16
+cw60 gnan xboostn.foldn 6.173e-16
+cw61 gnan xboostn.foldp 2.812e-16
 cw62 gnan xboostn.srcn 7.941e-16
 cw63 gnan xboostn.srcp 2.505e-16
-cw64 gnan xboostn.stack 1.916e-16
+cw64 gnan xboostn.stack 1.824e-16
 cw65 gnan xboostn.tail 3.288e-16
 cw66 gnan xota.tail 7.11e-18
 cw67 gnap ibn 1.72e-16
 cw68 gnap outn 3.61e-16
-cw69 gnap outp 2.534e-15
-cw70 gnap vbcm 2.728e-16
+cw69 gnap outp 2.528e-15
+cw70 gnap vbcm 2.719e-16
 cw71 gnap vbcn 2.413e-17
 cw72 gnap vbnf 1.821e-16
-cw73 gnap vca 3.849e-16
+cw73 gnap vca 3.595e-16
 cw74 gnap vdd 1.293e-15
-cw75 gnap vss 1.284e-14
+cw75 gnap vss 1.209e-14
 cw76 gnap xboostn.cmdump 2.561e-15
 cw77 gnap xboostn.cmfb 1.925e-16
-cw78 gnap xboostn.cmtailn 1.077e-16
-cw79 gnap xboostn.cmtailp 3.82e-16
-cw80 gnap xboostn.cn 2.961e-16
+cw78 gnap xboostn.cmtailn 1.061e-16
+cw79 gnap xboostn.cmtailp 3.485e-16
+cw80 gnap xboostn.cn 2.973e-16
 cw81 gnap xboostn.cp 2.093e-16
-cw82 gnap xboostn.foldn 2.434e-16
-cw83 gnap xboostn.foldp 5.275e-16
-cw84 gnap xboostn.mid 4.054e-17
+cw82 gnap xboostn.foldn 2.424e-16
+cw83 gnap xboostn.foldp 5.225e-16
+cw84 gnap xboostn.mid 4.262e-17
 cw85 gnap xboostn.srcn 2.485e-16
 cw86 gnap xboostn.srcp 1.557e-15
-cw87 gnap xboostn.stack 1.925e-16
+cw87 gnap xboostn.stack 1.826e-16
 cw88 gnap xboostn.tail 2.14e-16
 cw89 gnap xota.tail 7.11e-18
 cw90 gpan gpap 6.532e-15
@@ -181,17 +181,17 @@ cw177 outn vbcn 4.696e-17
 cw178 outn vbnf 1.899e-16
 cw179 outn vbp 7.53e-18
 cw180 outn vbpf 9.33e-18
-cw181 outn vca 2.103e-15
+cw181 outn vca 2.06e-15
 cw182 outn vcm 4.448e-17
 cw183 outn vdd 8.208e-15
-cw184 outn vss 7.706e-15
+cw184 outn vss 7.618e-15
 cw185 outn xboostn.cmdump 4.37e-17
 cw186 outn xboostn.cmfb 2.099e-15
 cw187 outn xboostn.cmtailn 3.734e-17
 cw188 outn xboostn.cmtailp 3.46e-17
 cw189 outn xboostn.cn 1.398e-17
 cw190 outn xboostn.cp 8.515e-17
-cw191 outn xboostn.foldn 9.367e-16
+cw191 outn xboostn.foldn 8.601e-16
 cw192 outn xboostn.foldp 9.873e-17
 cw193 outn xboostn.srcn 3.282e-17
 cw194 outn xboostn.srcp 4.231e-17
@@ -213,10 +213,10 @@ cw209 outp vbcn 5.359e-17
 cw210 outp vbnf 2.144e-16
 cw211 outp vbp 4.41e-18
 cw212 outp vbpf 5.26e-18
-cw213 outp vca 2.5e-15
+cw213 outp vca 2.456e-15
 cw214 outp vcm 5.864e-17
 cw215 outp vdd 5.504e-15
-cw216 outp vss 9.51e-15
+cw216 outp vss 9.422e-15
 cw217 outp xboostn.cmdump 4.386e-17
 cw218 outp xboostn.cmfb 9.312e-17
 cw219 outp xboostn.cmtailn 3.46e-17
@@ -224,7 +224,7 @@ cw220 outp xboostn.cmtailp 4.223e-17
 cw221 outp xboostn.cn 4.815e-17
 cw222 outp xboostn.cp 9.57e-17
 cw223 outp xboostn.foldn 9.156e-17
-cw224 outp xboostn.foldp 9.411e-16
+cw224 outp xboostn.foldp 8.646e-16
 cw225 outp xboostn.srcn 4.167e-17
 cw226 outp xboostn.srcp 6.115e-17
 cw227 outp xboostn.stack 1.631e-16
@@ -309,15 +309,15 @@ cw305 vbcm vbnf 3.752e-16
 cw306 vbcm vca 2.088e-15
 cw307 vbcm vcm 2.687e-15
 cw308 vbcm vdd 1.237e-15
-cw309 vbcm vss 2.457e-14
+cw309 vbcm vss 2.45e-14
 cw310 vbcm xboostn.cmdump 3.609e-17
 cw311 vbcm xboostn.cmfb 7.512e-17
 cw312 vbcm xboostn.cmtailn 3.259e-17
 cw313 vbcm xboostn.cmtailp 3.259e-17
 cw314 vbcm xboostn.cn 5.327e-17
 cw315 vbcm xboostn.cp 1.075e-16
-cw316 vbcm xboostn.foldn 1.398e-15
-cw317 vbcm xboostn.foldp 6.664e-16
+cw316 vbcm xboostn.foldn 1.285e-15
+cw317 vbcm xboostn.foldp 6.136e-16
 cw318 vbcm xboostn.srcn 6.568e-17
 cw319 vbcm xboostn.srcp 4.902e-17
 cw320 vbcm xboostn.stack 1.467e-16
@@ -372,7 +372,7 @@ cw368 vbpf xboostp.cp 4.5e-18
 cw369 vbpf xota.tail 8.188e-15
 cw370 vca vcm 1.222e-16
 cw371 vca vdd 2.039e-15
-cw372 vca vss 3.746e-14
+cw372 vca vss 3.701e-14
 cw373 vca xboostn.cmdump 2.174e-16
 cw374 vca xboostn.cmfb 1.01e-15
 cw375 vca xboostn.cmtailn 1.235e-16
@@ -393,7 +393,7 @@ cw389 vcm vdd 4.5e-16
 cw390 vcm vss 5.403e-16
 cw391 vcm xcmfb.ron 4.768e-16
 cw392 vcm xcmfb.rop 7.918e-16
-cw393 vdd vss 2.687e-14
+cw393 vdd vss 2.627e-14
 cw394 vdd xboostn.cmdump 2.011e-15
 cw395 vdd xboostn.cmfb 3.2e-15
 cw396 vdd xboostn.cmtailn 1.09e-18
@@ -415,18 +415,18 @@ cw411 vdd xcmfb.rcp 2.533e-16
 cw412 vdd xcmfb.ron 1.975e-16
 cw413 vdd xcmfb.rop 2.027e-16
 cw414 vdd xota.tail 3.126e-14
-cw415 vss xboostn.cmdump 1.286e-15
+cw415 vss xboostn.cmdump 1.287e-15
 cw416 vss xboostn.cmfb 2.177e-15
-cw417 vss xboostn.cmtailn 1.202e-14
-cw418 vss xboostn.cmtailp 3.191e-15
-cw419 vss xboostn.cn 4.961e-15
-cw420 vss xboostn.cp 2.703e-15
-cw421 vss xboostn.foldn 4.151e-15
-cw422 vss xboostn.foldp 3.082e-15
-cw423 vss xboostn.mid 5.002e-16
+cw417 vss xboostn.cmtailn 1.18e-14
+cw418 vss xboostn.cmtailp 2.892e-15
+cw419 vss xboostn.cn 4.96e-15
+cw420 vss xboostn.cp 2.561e-15
+cw421 vss xboostn.foldn 4.092e-15
+cw422 vss xboostn.foldp 3.008e-15
+cw423 vss xboostn.mid 5.01e-16
 cw424 vss xboostn.srcn 2.529e-17
 cw425 vss xboostn.srcp 3.849e-17
-cw426 vss xboostn.stack 3.219e-14
+cw426 vss xboostn.stack 3.18e-14
 cw427 vss xboostn.tail 3.251e-15
 cw428 vss xboostp.bp 8.708e-16
 cw429 vss xboostp.cmdump 1.162e-15
@@ -468,7 +468,7 @@ cw464 xboostn.cmfb xboostn.srcn 1.094e-16
 cw465 xboostn.cmfb xboostn.srcp 6.94e-17
 cw466 xboostn.cmfb xboostn.tail 2.683e-16
 cw467 xboostn.cmtailn xboostn.cmtailp 9.448e-15
-cw468 xboostn.cmtailn xboostn.cp 9.706e-16
+cw468 xboostn.cmtailn xboostn.cp 8.317e-16
 cw469 xboostn.cmtailn xboostn.foldn 1.1e-16
 cw470 xboostn.cmtailn xboostn.foldp 1.2e-16
 cw471 xboostn.cmtailn xboostn.stack 3.313e-16

@@ -3,10 +3,10 @@ notaboost dcgain_fast: open-loop gain of the core at -1, 0 and +1 V differential
 .param fast=1
 .include dc_fixture.spice
 
-* the input moves by about 40 nV between points at 120 dB, so the sweep is solved far below the
-* configuration's reltol of 1e-4 and the default vntol of 1 uV; 1e-7 gave the same gain at ff_cold
-* but lost the operating point at tt
-.option reltol=1e-6 vntol=1e-10
+* the input moves by about 40 nV between points at 120 dB, so the sweep is solved below the
+* configuration's reltol of 1e-4 and the default vntol of 1 uV; 1e-6 gave the same gain, and lost
+* the extracted core's operating point at ss_hot
+.option reltol=1e-5 vntol=1e-9
 
 xcore vdd 0 inp inn outp outn vcm vbcm vbp vbcn vbcp ibn ibp p1 p1b p2 p2b vctl vbpf vbnf core
 

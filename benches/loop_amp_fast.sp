@@ -4,10 +4,11 @@ notaboost loop_amp_fast: main amplifier loop, amplification phase held, 4 MS/s m
 .include loop_fixture.spice
 
 * tian probe, and the other loops closed
-vprp ybp yap dc 0 ac 1
-iprp 0 ybp dc 0 ac 0
-vprn ybn yan dc 0 ac 1 180
-iprn 0 ybn dc 0 ac 0 180
+.param vinj=1 iinj=0 nphase=180
+vprp ybp yap dc 0 ac {vinj}
+iprp 0 ybp dc 0 ac {iinj}
+vprn ybn yan dc 0 ac {vinj} {nphase}
+iprn 0 ybn dc 0 ac {iinj} {nphase}
 vwboostnp gnbp gnap 0
 vwboostnn gnbn gnan 0
 vwboostpp gpbp gpap 0
@@ -16,40 +17,42 @@ vwcmp vcb vca 0
 
 .control
 save outp outn vca ybp ybn vprp#branch vprn#branch
-tran 0.2n 5000n 0 0.2n
-meas tran tran_outp_p2 find v(outp) at=4743n
-set tran_outp_p2 = "$&tran_outp_p2"
-meas tran tran_outn_p2 find v(outn) at=4743n
-set tran_outn_p2 = "$&tran_outn_p2"
-meas tran tran_vctl_p2 find v(vca) at=4743n
-set tran_vctl_p2 = "$&tran_vctl_p2"
-echo "phase node op tran" > opcheck.txt
 echo "held-phase operating points"
 
 alterparam hold1 = 0
 reset
 op
 let op_outp = v(outp)
-echo "p2 outp $&op_outp $tran_outp_p2" >> opcheck.txt
+set op_outp_p2 = "$&op_outp"
 let op_outn = v(outn)
-echo "p2 outn $&op_outn $tran_outn_p2" >> opcheck.txt
+set op_outn_p2 = "$&op_outn"
 let op_vctl = v(vca)
-echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
-alter @vprn[acphase] = 180
-alter @iprn[acphase] = 180
+set op_vctl_p2 = "$&op_vctl"
+alterparam nphase = 180
+alterparam vinj = 1
+alterparam iinj = 0
+reset
 ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
 wrdata vinj_dm_p2.dat v(ybp) v(ybn)
-alter @vprp[acmag] = 0
-alter @iprp[acmag] = 1
-alter @vprn[acmag] = 0
-alter @iprn[acmag] = 1
+alterparam vinj = 0
+alterparam iinj = 1
+reset
 ac dec 20 1k 10g
 wrdata iinj_dm_p2.dat i(vprp) i(vprn)
-alter @vprp[acmag] = 1
-alter @iprp[acmag] = 0
-alter @vprn[acmag] = 1
-alter @iprn[acmag] = 0
+
+alterparam hold1 = 0
+alterparam vinj = 1
+alterparam iinj = 0
+reset
+tran 0.2n 5000n 0 0.2n
+echo "phase node op tran" > opcheck.txt
+meas tran tran_outp_p2 find v(outp) at=4743n
+echo "p2 outp $op_outp_p2 $&tran_outp_p2" >> opcheck.txt
+meas tran tran_outn_p2 find v(outn) at=4743n
+echo "p2 outn $op_outn_p2 $&tran_outn_p2" >> opcheck.txt
+meas tran tran_vctl_p2 find v(vca) at=4743n
+echo "p2 vctl $op_vctl_p2 $&tran_vctl_p2" >> opcheck.txt
 .endc
 .end

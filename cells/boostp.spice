@@ -5,7 +5,7 @@
 xmn0 ibp ibp vss vss sg13_hv_nmos w=16u l=4u ng=8
 * 1.25 uA into the pmos stack, one unit finger of xmn0
 xmn1 cp ibp vss vss sg13_hv_nmos w=2u l=4u ng=1
-* cascode gate diode at a fifth of the xmp7/8 density (veff 0.08 V), which lifts the folding nodes
+* cascode gate diode at a third of the xmp7/8 density (veff 0.08 V), which lifts the folding nodes
 * 0.07 V for cascode margin
 xmp0 cp cp bp vdd sg13_hv_pmos w=3u l=0.5u ng=1
 * pmos mirror reference, one unit finger (2u/2u) of the folding sources at veff 0.25 V
@@ -19,38 +19,35 @@ xmn2 cn cn stack vss sg13_hv_nmos w=1u l=0.5u ng=1
 xmn3 stack cn vss vss sg13_hv_nmos w=0.5u l=11u ng=1
 
 * input pair
-* 20 uA tail of 16 unit fingers; long l limits its vds error against xmn0
-xmn4 tail ibp vss vss sg13_hv_nmos w=32u l=4u ng=16
-* 10 uA each at gm/Id 16 (veff 0.08 V, weak inversion). With no compensation capacitor the pmos
-* cascode gate is the load, and the current doubled with that gate's width to hold the unity-gain
-* frequency at 70 to 112 MHz over the corners in both modes. Three fingers instead of four take
-* it out of deep weak inversion, which trims the top corner by about 10 %
-xmn5 foldp spp tail vss sg13_hv_nmos w=6u l=0.5u ng=3
-xmn6 foldn spn tail vss sg13_hv_nmos w=6u l=0.5u ng=3
+* 10 uA tail of 8 unit fingers; long l limits its vds error against xmn0
+xmn4 tail ibp vss vss sg13_hv_nmos w=16u l=4u ng=8
+* 5 uA each at gm/Id 17 (weak inversion) for gm at low current, which sets the 70 to 110 MHz
+* unity-gain frequency over the corners with no compensation capacitor
+xmn5 foldp spp tail vss sg13_hv_nmos w=4u l=0.5u ng=2
+xmn6 foldn spn tail vss sg13_hv_nmos w=4u l=0.5u ng=2
 
 * folding sources
-* fixed part, 15 uA in 12 unit fingers at veff 0.25 V; with the cmfb part they give 2.5 uA more
+* fixed part, 8.75 uA in 7 unit fingers at veff 0.25 V; with the cmfb part they give 1.25 uA more
 * than the tail can steer into one side, so the output cascodes never cut off
-xmp3 foldp bp vdd vdd sg13_hv_pmos w=24u l=2u ng=12
-xmp4 foldn bp vdd vdd sg13_hv_pmos w=24u l=2u ng=12
-* cmfb part, 7.5 uA at veff 0.24 V, three times the xmp9 diode; l 1 um keeps the gate load on cmfb
-* small so the mirror pole stays far above the cm loop. With a third of the branch steered instead
-* of a fifth, the held-phase operating points of the loop benches at ss_cold converge
-xmp5 foldp cmfb vdd vdd sg13_hv_pmos w=6u l=1u ng=6
-xmp6 foldn cmfb vdd vdd sg13_hv_pmos w=6u l=1u ng=6
+xmp3 foldp bp vdd vdd sg13_hv_pmos w=14u l=2u ng=7
+xmp4 foldn bp vdd vdd sg13_hv_pmos w=14u l=2u ng=7
+* cmfb part, 2.5 uA at veff 0.24 V; l 1 um keeps the gate load on cmfb small so the mirror pole stays
+* far above the cm loop
+xmp5 foldp cmfb vdd vdd sg13_hv_pmos w=2u l=1u ng=2
+xmp6 foldn cmfb vdd vdd sg13_hv_pmos w=2u l=1u ng=2
 
 * output cascodes
-* pmos, 12.5 uA at veff 0.23 V, short l for a high folding pole
-xmp7 gcpp cp foldp vdd sg13_hv_pmos w=6u l=0.5u ng=6
-xmp8 gcpn cp foldn vdd sg13_hv_pmos w=6u l=0.5u ng=6
-* nmos, 12.5 uA at veff 0.09 V
-xmn7 gcpp cn sinkp vss sg13_hv_nmos w=6u l=0.5u ng=6
-xmn8 gcpn cn sinkn vss sg13_hv_nmos w=6u l=0.5u ng=6
+* pmos, 6.25 uA at veff 0.23 V, short l for a high folding pole
+xmp7 gcpp cp foldp vdd sg13_hv_pmos w=3u l=0.5u ng=3
+xmp8 gcpn cp foldn vdd sg13_hv_pmos w=3u l=0.5u ng=3
+* nmos, 6.25 uA at veff 0.09 V
+xmn7 gcpp cn sinkp vss sg13_hv_nmos w=3u l=0.5u ng=3
+xmn8 gcpn cn sinkn vss sg13_hv_nmos w=3u l=0.5u ng=3
 
 * sinks
-* 12.5 uA in 10 unit fingers at veff 0.25 V
-xmn9 sinkp ibp vss vss sg13_hv_nmos w=20u l=4u ng=10
-xmn10 sinkn ibp vss vss sg13_hv_nmos w=20u l=4u ng=10
+* 6.25 uA in 5 unit fingers at veff 0.25 V
+xmn9 sinkp ibp vss vss sg13_hv_nmos w=10u l=4u ng=5
+xmn10 sinkn ibp vss vss sg13_hv_nmos w=10u l=4u ng=5
 
 * cmfb
 * 2.5 uA tails, 2 unit fingers each

@@ -71,11 +71,13 @@ transfer curve (output against input) at -1, 0 and +1 V.
 
 The input moves by about 40 nV between sweep points at 120 dB, yet the deck was solved with the
 configuration's reltol of 1e-4 and the default vntol of 1 uV, so the figures were not shown to be
-measurements. The deck now sets reltol 1e-6 and vntol 0.1 nV. On the schematic of commit 40e9853
-(``signoff sim ... dcgain --schematic``) the worst gain read 129.12 dB at tt and 123.36 dB at
-ff_cold with the loose tolerances, 129.41 and 123.75 dB with the tight ones, and 123.75 dB again at
-ff_cold with reltol 1e-7 and vntol 1 pV, where tt then lost its operating point. The tight figures
-are converged to 0.01 dB, and the loose ones were within 0.4 dB of them.
+measurements. The deck now sets reltol 1e-5 and vntol 1 nV. On the schematic (``signoff sim ...
+dcgain --schematic``) the worst gain read 129.12 dB at tt and 123.36 dB at ff_cold with the loose
+tolerances, 129.41 and 123.75 dB with reltol 1e-6 and vntol 0.1 nV, 129.40 and 123.75 dB with the
+deck's reltol 1e-5, and 123.75 dB again at ff_cold with reltol 1e-7 and vntol 1 pV, where tt then
+lost its operating point. reltol 1e-6 also lost the extracted core's operating point at ss_hot in
+signoff/core.toml. The deck's figures are converged to 0.01 dB, and the loose ones were within
+0.4 dB of them.
 
 Loop bench start-up
 -------------------

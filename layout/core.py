@@ -494,7 +494,9 @@ def boostn_rows():
                  Mos("n", 2, 1, ["bn_cmfb", "bn_cmtailn"], "vbcn"),
                  Mos("n", 2, 1, ["bn_cmdump", "bn_cmtailn"], "gcnn"),
                  Skip(8.66)])
-    caps = Caps([(-13.0, 6.0, "gcnp", "vss"), (7.0, 6.0, "gcnn", "vss")])
+    # the top-plate pins land exactly on the gcnp and gcnn columns, so their vias coincide
+    inset = Caps.cell(2.83).dbbox_per_layer(index["TopMetal1"]).left + 0.82
+    caps = Caps([(-10.2 - 2.83 + inset, 2.83, "gcnp", "vss"), (10.2 - inset, 2.83, "gcnn", "vss")])
 
     left = ["bn_cn", "vdd", "ibn", "vdd", "bn_srcp", "vdd", "bn_tail", "vdd"]
     right = ["vdd", "bn_tail", "vdd", "bn_srcn", "vdd", "ibn", "vdd", "bn_stack"]
