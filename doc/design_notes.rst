@@ -464,3 +464,48 @@ the same run. On the layout of commit b70e5f6 with the boosters of that commit,
 ``signoff sim ... loop_boostn --corner tt`` gave a crossover of 71.9 MHz and a common-mode crossover
 of 21.1 MHz without the wires, and 54.6 and 17.0 MHz with them, so the drawn load on the booster
 outputs and its common-mode node is a quarter of what they drive, as the review expected.
+
+Boosters after the cascodes doubled
+-----------------------------------
+
+The fast mode doubles the width of the main cascodes, whose gates load the boosters. On the
+schematic without drawn wiring, boostp (no compensation capacitor) fell from 71.9 to 40.3 MHz at
+ss_hot and boostn to 60.4 MHz. With the drawn capacitance of the core on the loop benches, boostp
+crosses at 30.7 MHz at ss_hot and 47.9 MHz at ff_cold, and boostn at 54.6 MHz at tt with its 54 fF
+capacitors. boostn's compensation is now 12 fF, which a capacitor changes without touching the
+operating point, and it crosses at 62.6 MHz at ss_hot and 85.4 MHz at ff_cold.
+
+Three resized boostp cuts were tried with the drawn load (``signoff sim ... loop_boostp``, on the
+schematic with the drawn capacitance):
+
+1. The current doubled by finger ratios, a third of the folding current steered by its
+   common-mode loop. It crossed at 55.0 MHz at ss_hot and 85.7 MHz at ff_cold, with 45.2 degrees
+   of common-mode margin at ff_cold against 45. Its held operating points had converged at every
+   corner with the first cut of the fast bias lines, and failed at ss_cold in loop_boostn once the
+   bias generator's lines were sized.
+2. 2.5 times the current with common-mode tails of twice the current and a mirror ratio of 1.5.
+   It crossed at 62.9 and 97.9 MHz with 67.6 and 65.3 degrees of common-mode margin, and loop_boostn
+   at ss_cold fell back on ngspice's transient operating point.
+3. Cut 1 with the common-mode mirror at half the width and half the length, to raise its pole.
+   It reached 59.1 and 56.3 degrees of common-mode margin, and five of the held-phase decks failed
+   at ss_cold.
+
+The cut of the landed 2 MS/s stage converges everywhere, and with it every deck in the project
+failed nowhere that the resized cuts did, so boostp keeps it. It crosses below the 60 MHz that the
+plan set as the booster window's floor, but above the closed-loop bandwidth (about 15 MHz in the
+fast mode at ss_hot) and far below the folding pole, so its doublet settles faster than the main
+loop. The window stays listed as not met in signoff/pending.
+
+Held operating points that depend on their history
+--------------------------------------------------
+
+With the resized boostp, the held-phase decks failed at ss_cold in a pattern that changed with
+every small edit. A scratch copy of the loop_amp deck at ss_cold showed the cause: two ``op``
+commands in a row on the same circuit converge the first time and fall back on the transient
+method the second, while ``op`` with a ``reset`` before it converges every time. Every analysis
+of the held-phase decks (the loop benches and noise) now runs on a reset circuit, so the probe's ac
+values are parameters that ``alterparam`` sets, and the held phases come before the transient
+against which they are checked, since a held solve right after the 5 us transient failed where
+the same solve before it converged. The model's core fixture does the same. Wider gmin and
+source step counts, a larger iteration limit, a 1 Gohm node shunt and node sets at the folding
+levels were each tried first, and each only moved the failures to other decks.
