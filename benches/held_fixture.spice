@@ -5,8 +5,9 @@
 
 * the bottom plates float in p2 with only junction leakage on them, and without a shunt the
 * sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead;
-* 10 Gohm rather than 1 Tohm, because Newton still failed at several corners with 1 Tohm
-.option method=gear rshunt=1e10
+* 1 Gohm, because with 10 Gohm four of the sixty held-phase runs at the cold corners fell back
+* as well; it is noiseless and far above every node's impedance at the loop crossovers
+.option method=gear rshunt=1e9
 
 .include mode_pin.spice
 vsup vsupply 0 {vdd}

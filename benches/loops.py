@@ -29,13 +29,11 @@ CHECKED = (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)"))
 
 
 def probe(cut, mode):
-    # the probe's ac values are parameters, because every ac run starts from a reset circuit
     bp, ap, bn, an = CUTS[cut]
-    phase = "180" if mode == "dm" else "0"
-    lines = [f".param vinj=1 iinj=0 nphase={phase}",
-             f"vprp {bp} {ap} dc 0 ac {{vinj}}", f"iprp 0 {bp} dc 0 ac {{iinj}}"]
+    lines = [f"vprp {bp} {ap} dc 0 ac 1", f"iprp 0 {bp} dc 0 ac 0"]
     if bn:
-        lines += [f"vprn {bn} {an} dc 0 ac {{vinj}} {{nphase}}", f"iprn 0 {bn} dc 0 ac {{iinj}} {{nphase}}"]
+        phase = "180" if mode == "dm" else "0"
+        lines += [f"vprn {bn} {an} dc 0 ac 1 {phase}", f"iprn 0 {bn} dc 0 ac 0 {phase}"]
     return lines
 
 
@@ -50,30 +48,33 @@ def wires(cut):
 
 
 def control(cut, modes, phases):
-    # the held phases come first and the transient last, each analysis on a reset circuit,
-    # because at ss_cold the held operating points failed when solved after the transient
     bp, _, bn, _ = CUTS[cut]
     sides = ["p", "n"] if bn else ["p"]
     saved = ["outp", "outn", "vca", bp, *([bn] if bn else []), *(f"vpr{side}#branch" for side in sides)]
-    text = [".control", "save " + " ".join(saved), f'echo "{MARKER}"']
-    for phase, hold in phases:
-        text += ["", f"alterparam hold1 = {hold}", "reset", "op"]
-        for node, vector in CHECKED:
-            text += [f"let op_{node} = {vector}", f'set op_{node}_{phase} = "$&op_{node}"']
-        for mode in modes:
-            text += [f"alterparam nphase = {180 if mode == 'dm' else 0}", "alterparam vinj = 1", "alterparam iinj = 0",
-                     "reset", "ac dec 20 1k 10g", "set wr_singlescale", "set wr_vecnames",
-                     f"wrdata vinj_{mode}_{phase}.dat " + " ".join(f"v({node})" for node in ([bp, bn] if bn else [bp])),
-                     "alterparam vinj = 0", "alterparam iinj = 1", "reset", "ac dec 20 1k 10g",
-                     f"wrdata iinj_{mode}_{phase}.dat " + " ".join(f"i(vpr{side})" for side in sides)]
-    text += ["", "alterparam hold1 = 0", "alterparam vinj = 1", "alterparam iinj = 0", "reset",
-             "tran 0.2n 5000n 0 0.2n", 'echo "phase node op tran" > opcheck.txt']
+    text = [".control", "save " + " ".join(saved), "tran 0.2n 5000n 0 0.2n"]
     for phase, _ in phases:
         at = PHASE_END_NS[phase]
         for node, vector in CHECKED:
             name = f"tran_{node}_{phase}"
-            text += [f"meas tran {name} find {vector} at={at}n",
-                     f'echo "{phase} {node} $op_{node}_{phase} $&{name}" >> opcheck.txt']
+            text += [f"meas tran {name} find {vector} at={at}n", f'set {name} = "$&{name}"']
+    text += ['echo "phase node op tran" > opcheck.txt', f'echo "{MARKER}"']
+    for phase, hold in phases:
+        text += ["", f"alterparam hold1 = {hold}", "reset", "op"]
+        for node, vector in CHECKED:
+            text += [f"let op_{node} = {vector}", f'echo "{phase} {node} $&op_{node} $tran_{node}_{phase}" >> opcheck.txt']
+        for mode in modes:
+            if mode == "cm":
+                text += ["alter @vprn[acphase] = 0", "alter @iprn[acphase] = 0"]
+            elif bn:
+                text += ["alter @vprn[acphase] = 180", "alter @iprn[acphase] = 180"]
+            text += ["ac dec 20 1k 10g", "set wr_singlescale", "set wr_vecnames",
+                     f"wrdata vinj_{mode}_{phase}.dat " + " ".join(f"v({node})" for node in ([bp, bn] if bn else [bp]))]
+            for side in sides:
+                text += [f"alter @vpr{side}[acmag] = 0", f"alter @ipr{side}[acmag] = 1"]
+            text += ["ac dec 20 1k 10g",
+                     f"wrdata iinj_{mode}_{phase}.dat " + " ".join(f"i(vpr{side})" for side in sides)]
+            for side in sides:
+                text += [f"alter @vpr{side}[acmag] = 1", f"alter @ipr{side}[acmag] = 0"]
     text += [".endc", ".end"]
     return text
 

@@ -8,11 +8,8 @@ notaboost noise_fast: input-referred sampled noise from kt/c of cs and cf and .n
 * phase uses to measure the ota's input capacitance
 xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 + fast fastb outp outn vbcm yap yan ybp ybn vca open_core
-* their ac value is a parameter, because every analysis starts from a reset circuit: a second
-* operating point solved on the same circuit failed at ss_cold
-.param wac=0
-vwmainp ybp yap dc 0 ac {wac}
-vwmainn ybn yan dc 0 ac {wac} 180
+vwmainp ybp yap dc 0 ac 0
+vwmainn ybn yan dc 0 ac 0 180
 
 * one capacitor unit of the sampler, measured at the corner
 xcunit cunit 0 cap_cmim w=25.82e-6 l=25.82e-6
@@ -25,22 +22,29 @@ rnref nref 0 1k
 
 .control
 save outp outn vca
+tran 0.2n 5000n 0 0.2n
+meas tran tran_outp find v(outp) at=4743n
+set tran_outp = "$&tran_outp"
+meas tran tran_outn find v(outn) at=4743n
+set tran_outn = "$&tran_outn"
+meas tran tran_outp1 find v(outp) at=4993n
+set tran_outp1 = "$&tran_outp1"
+meas tran tran_outn1 find v(outn) at=4993n
+set tran_outn1 = "$&tran_outn1"
+echo "phase node op tran" > opcheck.txt
 echo "held-phase operating points"
 
-* amplification phase: noise held on the adc capacitors; the held phases come before the
-* transient, because at ss_cold their operating points failed when solved after it
+* amplification phase: noise held on the adc capacitors
 alterparam hold1 = 0
 reset
 op
 let op_outp = v(outp)
-set op_outp_p2 = "$&op_outp"
 let op_outn = v(outn)
-set op_outn_p2 = "$&op_outn"
-reset
+echo "p2 outp $&op_outp $tran_outp" >> opcheck.txt
+echo "p2 outn $&op_outn $tran_outn" >> opcheck.txt
 ac lin 1 1meg 1meg
 let cu = abs(imag(i(vcunit)))/(2*pi*1e6)
 set cuv = "$&cu"
-reset
 noise v(adcp,adcn) vnref dec 20 1k 10g
 let vout2 = onoise_total^2
 set vout2v = "$&vout2"
@@ -50,33 +54,19 @@ alterparam hold1 = 1
 reset
 op
 let op_outp = v(outp)
-set op_outp_p1 = "$&op_outp"
 let op_outn = v(outn)
-set op_outn_p1 = "$&op_outn"
-alterparam wac = 0.5
-reset
+echo "p1 outp $&op_outp $tran_outp1" >> opcheck.txt
+echo "p1 outn $&op_outn $tran_outn1" >> opcheck.txt
+alter @vwmainp[acmag] = 0.5
+alter @vwmainn[acmag] = 0.5
 ac lin 1 1meg 1meg
 let cin = abs(imag((i(vwmainp) - i(vwmainn))/(v(ybp) - v(ybn))))/(2*pi*1e6)
 set cinv = "$&cin"
-alterparam wac = 0
-reset
+alter @vwmainp[acmag] = 0
+alter @vwmainn[acmag] = 0
 noise v(ybp,ybn) vnref dec 20 1k 10g
 let vin2 = onoise_total^2
 set vin2v = "$&vin2"
-
-* the clocked circuit, against which the held operating points are checked
-alterparam hold1 = 0
-reset
-tran 0.2n 5000n 0 0.2n
-echo "phase node op tran" > opcheck.txt
-meas tran tran_outp find v(outp) at=4743n
-echo "p2 outp $op_outp_p2 $&tran_outp" >> opcheck.txt
-meas tran tran_outn find v(outn) at=4743n
-echo "p2 outn $op_outn_p2 $&tran_outn" >> opcheck.txt
-meas tran tran_outp1 find v(outp) at=4993n
-echo "p1 outp $op_outp_p1 $&tran_outp1" >> opcheck.txt
-meas tran tran_outn1 find v(outn) at=4993n
-echo "p1 outn $op_outn_p1 $&tran_outn1" >> opcheck.txt
 
 echo "$cuv $cinv $vout2v $vin2v" > noise.txt
 .endc

@@ -490,22 +490,24 @@ schematic with the drawn capacitance):
    It reached 59.1 and 56.3 degrees of common-mode margin, and five of the held-phase decks failed
    at ss_cold.
 
-The cut of the landed 2 MS/s stage converges everywhere, and with it every deck in the project
-failed nowhere that the resized cuts did, so boostp keeps it. It crosses below the 60 MHz that the
+boostp therefore keeps the cut of the landed 2 MS/s stage. It crosses below the 60 MHz that the
 plan set as the booster window's floor, but above the closed-loop bandwidth (about 15 MHz in the
 fast mode at ss_hot) and far below the folding pole, so its doublet settles faster than the main
-loop. The window stays listed as not met in signoff/pending.
+loop, and its margins are 77 to 80 degrees in both loops. The window stays listed as not met in
+signoff/pending.
 
-Held operating points that depend on their history
---------------------------------------------------
+Held operating points at the cold corners
+-----------------------------------------
 
-With the resized boostp, the held-phase decks failed at ss_cold in a pattern that changed with
-every small edit. A scratch copy of the loop_amp deck at ss_cold showed the cause: two ``op``
-commands in a row on the same circuit converge the first time and fall back on the transient
-method the second, while ``op`` with a ``reset`` before it converges every time. Every analysis
-of the held-phase decks (the loop benches and noise) now runs on a reset circuit, so the probe's ac
-values are parameters that ``alterparam`` sets, and the held phases come before the transient
-against which they are checked, since a held solve right after the 5 us transient failed where
-the same solve before it converged. The model's core fixture does the same. Wider gmin and
-source step counts, a larger iteration limit, a 1 Gohm node shunt and node sets at the folding
-levels were each tried first, and each only moved the failures to other decks.
+Even with the landed boostp, a screen of the six held-phase decks (the five loop benches and noise,
+both modes, five corners, ``signoff sim`` on the commit after the boosters settled) left four of
+the 60 runs on ngspice's transient operating point: loop_cm, noise and noise_fast at ss_cold and
+noise at ff_cold, with the outputs found at 0.04 to 0.97 V. A scratch copy of the loop_amp deck at
+ss_cold showed how fragile the solve is: two ``op`` commands in a row converge the first time and
+fall back the second, while ``op`` after a ``reset`` converges every time. Running every analysis on
+a reset circuit, with the held phases before the transient, moved the failures to other decks, and
+so did wider gmin and source step counts, a larger iteration limit, gmin stepping switched off, and
+node sets at the folding levels. A node shunt of 1 Gohm instead of 10 Gohm in the held-phase
+fixture converged all 60 runs. The shunt is a conductance of the matrix with no noise of its own,
+and it loads nodes whose impedance at the loop crossovers is a few kohm, so the margins and the
+noise are those of the circuit; the held operating points stay within 4.4 mV of the transient.

@@ -236,6 +236,10 @@ corner of that configuration unless its row names fewer.
      - Wider cascodes load the boosters, so boostp's crossover falls below 60 MHz and boostn's
        toward it.
      - low
-     - The boosters were resized and every 2 MS/s row runs again on the changed stage.
-     - loop_boostn and loop_boostp in both modes, with the drawn capacitance
+     - boostn's compensation fell from 54 to 12 fF, which puts it at 62 to 86 MHz in both modes
+       with the drawn load. Three resized boostp cuts reached the window and broke the held
+       operating points at ss_cold, so boostp keeps its cut and crosses at 30 to 48 MHz, above
+       the closed-loop bandwidth, with 77 to 80 degrees; the window stays listed as not met.
+       Every 2 MS/s row runs again on the changed stage.
+     - loop_boostn and loop_boostp in both modes, with the drawn capacitance; signoff/pending
 
