@@ -511,3 +511,44 @@ node sets at the folding levels. A node shunt of 1 Gohm instead of 10 Gohm in th
 fixture converged all 60 runs. The shunt is a conductance of the matrix with no noise of its own,
 and it loads nodes whose impedance at the loop crossovers is a few kohm, so the margins and the
 noise are those of the circuit; the held operating points stay within 4.4 mV of the transient.
+
+Switched bias lines of the fast mode
+------------------------------------
+
+Figures in this section come from ``signoff sim ... mode_change --schematic`` on the bias generator
+as it was sized. In the first cut the 30 uA diode of vbpf had no help from the lines around it, and
+vbnf came through a 33 kohm filter, which left vbnf 31 mV low one fast period after fast rose at
+ss_cold. The sources then ran ahead of the sinks, and the output common mode went to 1.82 to
+1.88 V in the conversion of the change. The vbnf filter is now 6 kohm (about 9 ns with the added
+sink gates). A 60 uA diode brought vbpf within 5 mV of its level in 120 to 150 ns, but broke the
+held operating points at ss_cold (see "Boosters after the cascodes doubled"), so the diode stays at
+30 uA, which takes 200 to 245 ns and meets the mode-change row with the 6 kohm filter (0.00197 %
+at ss_cold, ``signoff sim ... mode_change --corner ss_cold`` on the extracted core).
+
+With the gates of the fast replica's cascodes on vbcp and vbcn directly, their channel charge, which
+comes and goes with the mode, moved vbcn by 157 mV, nlev by 115 mV and vbcp by 79 mV at ss_hot. Each
+gate now has a local 33 kohm, 0.5 pF filter, and the kicks fell to 26, 19 and 16 mV.
+
+The filter comments of the first cut claimed 10 MHz, while the gates dominate: vbp is about 250 ns,
+vbn about 80 ns and vbcm about 35 ns (hand estimates from gate area and 1/gm, given in the
+comments). The mode-change bench's first test of line settling compared each line with a 2 mV
+band in continuous time, which the clock kick exceeds on every line. Each switched line is now
+compared with the same point of a later period, the pmos lines against vdd.
+
+Drawn core for the fast mode
+----------------------------
+
+The layout script now refuses to write a core whose matched halves (each gate's fingers on fnp and
+fnn, spp and spn, outp and outn, and the boosters' pairs) differ in finger count or have centroids
+more than 0.5 um apart. On the old pattern it reported the steered sinks 16.6 um apart (review
+case 22) and the top sources 15 um apart, which were never common-centroid. The steered sinks now
+sit three and three at both ends of each side, and the tail and top sources are two rows of 26
+fingers whose gates alternate between vbp and vbpf, the upper row the mirror of the lower.
+
+The halves of each signal pair first ran on adjacent routing levels, which put 38.8 fF between fnp
+and fnn and 30.3 fF between spp and spn. An empty level between them cut that to 14.5 and 11.8 fF.
+The extra height moved a fast top-source P+ area 20.3 um from the nearest n-well tie (LU.a), so a
+tie band now sits between the two top-source rows. The extraction then showed -0.26 mV of offset at
+tt against -0.017 mV on the schematic: the lower pair row's fnn drain line ran 0.7 um under the
+upper row's inp gate line (9.4 fF against 6.5 fF for fnp to inn). A 1.2 um gap between the rows
+brought it to 7.2 fF and the offset to -0.038 mV (``signoff sim ... settle --corner tt``).
