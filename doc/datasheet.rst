@@ -35,7 +35,8 @@ Block diagram
     (the n side mirrors the p side; yp drives the ota input inn, yn drives inp)
 
 The ota, the boosters and the cmfb form the core, which is drawn. The bias generator and the
-sampling network (Cs, Cf, Cx and the switches) are not drawn yet.
+sampling network (Cs, Cf, Cx and the switches) are not drawn yet. A static mode pin, fast, selects
+a 4 MS/s mode of the same stage.
 
 Pins
 ----
@@ -78,6 +79,10 @@ Pins
    * - p2e, p2eb
      - clock
      - early amplification phase for the ADC switch and its complement
+   * - fast, fastb
+     - input, static
+     - mode pin and its complement: low for 2 MS/s, high (vdd) for 4 MS/s with the ota's
+       currents doubled
 
 Clocks swing from vss to vdd. Each complement switches at the same instants as its clock, and the
 pair drives the NMOS and PMOS halves of the transmission gates.
@@ -119,15 +124,35 @@ Sbb open and their kick cannot reach the ADC capacitor. The sample held on the A
 read 10 ns after p2 falls, which is where the gain and the THD are measured. The stage is verified
 with this timing only.
 
+4 MS/s mode
+-----------
+
+With fast high the period is 250 ns: p1 rises at 0 ns and falls at 119 ns, p2 rises at 125 ns and
+falls at 244 ns, and p1e and p2e fall 3 ns before p1 and p2. Settling is judged 115 ns into p2,
+when p2e falls. The pin switches in a second set of tail, top-source and sink fingers, which
+doubles the ota's currents at the same effective voltages, while the cascodes, the boosters, the
+common-mode feedback and the sampling network are the same in both modes. The added fingers take
+their gates from lines of their own in the bias generator, each driven by its own diode and held
+at its rail while the mode is off, so the lines that the running stage uses carry no charge of
+theirs. The 2 MS/s mode keeps its lower supply current.
+
+The clock period and fast change together at the start of a sampling phase. The third full
+conversion after a change, in either direction, lies within 0.025 % of the same input's settled
+conversion in the new mode; the mode_change testbench places the change in p1 and in p2 at every
+corner. The rows of the 4 MS/s mode in the electrical characteristics are the project's own, each
+with the limit of its 2 MS/s row.
+
 Power-up
 --------
 
-vdd must come up before vcm, the inputs and iref, and the high level of the clocks must follow
-vdd. The p+ diffusions of the transmission-gate PMOS devices sit at vcm and at the inputs, in
+vdd must come up before vcm, the inputs and iref, and the high level of the clocks and of fast
+must follow vdd. The p+ diffusions of the transmission-gate PMOS devices sit at vcm and at the inputs, in
 n-wells tied to vdd, and would be forward-biased while those pins stood above vdd. Ramping every
 one of them in proportion to vdd is allowed. The startup testbench ramps vdd, vcm, the inputs,
 iref and the clock levels together over 5 us with the clocks and full-scale steps running, and
-holds the 20th sample to the limit of the start-up row in the electrical characteristics.
+holds the 20th sample to the limit of the start-up row in the electrical characteristics. In the
+4 MS/s mode the sample held 10 us after the ramp starts (the 40th) is held against the one 10 us
+later.
 
 Operation
 ---------
