@@ -130,8 +130,8 @@ The core is drawn by layout/core.py, a KLayout script that places the kit's PCel
 them (75.5 x 303.0 um): the input pair is common-centroid in two cross-coupled rows with dummies
 at both ends and its own guard ring, the matched sinks, sources and cascodes are interdigitated
 with the fast mode's fingers among them, and the CMFB capacitors are unit-matched. The script
-refuses to write a core whose matched halves differ in finger count or centroid. `make layout` writes build/gds/core.gds, which is never
-committed; doc/core_layout.png is its picture, drawn by layout/png.py. The bias generator and the
+refuses to write a core whose ota halves (fnp and fnn, spp and spn, outp and outn) differ in
+finger count or centroid. `make layout` writes build/gds/core.gds, which is never committed; doc/core_layout.png is its picture, drawn by layout/png.py. The bias generator and the
 sampler are not drawn yet.
 
 The reference manual of the stage, with its pins, timing, power-up order, operation and
