@@ -28,57 +28,85 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 ## Results
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
-made on a clean clone of commit 582fef9 (32.4 minutes on 8 cores, above the 30 minutes that CI
-aims at), over the five corners and the mismatch samples. The clean-clone CI run of commit
-da23747, which only restructures code of the model, the datasheet script and dcgain_post, gave
-the same tables and verdicts in 28.9 minutes.
-The verdicts of that run were SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
-signoff/notaboost.toml, where every row is met and the one open item is a planted fault that is
-not caught: an open Cs unit on one side, which the model follows and then refuses, listed in
+made on a clean clone of commit 1f91413 with an empty HOME, over the five corners and the mismatch
+samples. Every row of both modes is met. The planted slip of the crossed booster did not apply to
+that commit, whose core has new ports, so its fault check failed; the slip was regenerated in
+commit 560b013 and `signoff run signoff/notaboost.toml --only faults` was run on a clean clone of
+that commit, as given below. The whole run
+took 78.6 minutes (4715 s) on 8 cores, of which the planted faults took 25 minutes, far above the
+30 minutes that CI aims at, because the fast mode doubles the benches; it is listed in
 signoff/pending.
 
 signoff labels the stage's rows "on the schematic" because the bias generator and the sampler are
 not drawn. The core in them is the extraction of the drawn core wherever a bench instantiates it
-whole: the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD and noise
-rows come from the extracted core with the schematics of the bias generator and, where the bench
-has one, the sampler. The phase margins and the headroom row come from the schematics of the
-core's blocks, because their benches reach inside the core. The two rows of the model come from
-the model, whose parameters come from block runs on the extracted core and the schematics of the
-sampler and bias generator, with the booster loops on the schematics of the core's blocks. The
-last row is the project's own, not the specification's.
+whole: the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD, noise and
+mode-change rows come from the extracted core with the schematics of the bias generator and,
+where the bench has one, the sampler. The phase margins and the headroom rows come from the
+schematics of the core's blocks, because their benches reach inside the core, and the phase
+margins carry the drawn core's capacitance. The rows of the model come from the model, whose
+parameters come from block runs on the extracted core and the schematics of the sampler and bias
+generator, with the booster loops on the schematics of the core's blocks and the drawn
+capacitance. The last row of the first table is the project's own, not the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9994 |  | tt | 3.9994 | 3.9994 | met on the schematic |
-| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9985 |  | ff_cold | 3.9985 | 3.9995 | met on the schematic |
-| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.9982 |  | tt sample 2 | 3.9982 | 4.0013 | met on the schematic |
-| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000706 | % | ss_hot | 0.00036 | 0.000706 | met on the schematic |
-| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.008114 | % | ss_hot | 0.000441 | 0.008114 | met on the schematic (stretch) |
-| supply current including the reference | at most 1.2 | 1.0282 | mA | tt | 1.0282 | 1.0282 | met on the schematic |
-| untrimmed differential output offset, one sigma | no limit | 4.1118 | mV | tt, sigma of 8 samples | 4.1118 | 4.1118 | measured on the schematic (stretch) |
-| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 121.84 | dB | ff_cold | 121.84 | 130.53 | met on the schematic |
-| main loop phase margin, amplification phase | at least 60 | 91.06 | deg | ff_cold | 91.06 | 94.43 | met on the schematic |
-| main loop phase margin, sampling-phase reset | at least 50 | 77.94 | deg | ff_hot | 77.94 | 80.69 | met on the schematic |
-| NMOS-cascode booster loop phase margin | at least 55 | 77.53 | deg | ff_hot | 77.53 | 79.19 | met on the schematic |
-| PMOS-cascode booster loop phase margin | at least 55 | 79.74 | deg | ss_cold | 79.74 | 81.9 | met on the schematic |
-| main common-mode loop phase margin, worse of both phases | at least 45 | 86.69 | deg | ss_hot | 86.69 | 87.57 | met on the schematic |
-| NMOS-cascode booster common-mode loop phase margin | at least 45 | 70.78 | deg | ff_cold | 70.78 | 73.95 | met on the schematic |
-| PMOS-cascode booster common-mode loop phase margin | at least 45 | 73.7 | deg | ff_cold | 73.7 | 75.91 | met on the schematic |
-| error of the 20th sample after a supply ramp | at most 0.025 | 0.00042 | % | ss_cold | 2e-05 | 0.00042 | met on the schematic |
-| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -85.61 | dBc | ff_cold | -109.69 | -85.61 | met on the schematic |
-| THD under mismatch | at most -70 | -93.92 | dBc | tt sample 5 | -109.54 | -93.92 | met on the schematic |
-| THD at the typical corner | at most -80 | -109.69 | dBc | tt | -109.69 | -109.69 | met on the schematic (stretch) |
-| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.44 | uV | ff_hot | 55.91 | 77.44 | met on the schematic |
-| dynamic range on the model, 4096-point spectrum | at least 66 | 67.168 | dB | ff_hot | 67.168 | 69.997 | met on the schematic |
-| model settling time to 0.025% against the transistors | at most 10 | 1.7 | % | tt | 1.7 | 1.7 | met on the schematic |
-| least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 139.7 | mV | ss_hot | 139.7 | 336.5 | met on the schematic |
+| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9993 |  | tt | 3.9993 | 3.9993 | met on the schematic |
+| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9995 | met on the schematic |
+| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.9958 |  | tt sample 8 | 3.9958 | 4.0009 | met on the schematic |
+| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000574 | % | ss_cold | 7e-05 | 0.000574 | met on the schematic |
+| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.008557 | % | ss_hot | 0.000121 | 0.008557 | met on the schematic (stretch) |
+| supply current including the reference | at most 1.2 | 1.059 | mA | tt | 1.059 | 1.059 | met on the schematic |
+| untrimmed differential output offset, one sigma | no limit | 4.8323 | mV | tt, sigma of 8 samples | 4.8323 | 4.8323 | measured on the schematic (stretch) |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 123.29 | dB | ff_cold | 123.29 | 131.5 | met on the schematic |
+| main loop phase margin, amplification phase | at least 60 | 90.67 | deg | ff_cold | 90.67 | 93.98 | met on the schematic |
+| main loop phase margin, sampling-phase reset | at least 50 | 75.37 | deg | ff_hot | 75.37 | 77.92 | met on the schematic |
+| NMOS-cascode booster loop phase margin | at least 55 | 72.8 | deg | ss_hot | 72.8 | 73.15 | met on the schematic |
+| PMOS-cascode booster loop phase margin | at least 55 | 77.04 | deg | ss_cold | 77.04 | 79.73 | met on the schematic |
+| main common-mode loop phase margin, worse of both phases | at least 45 | 87.95 | deg | ss_hot | 87.95 | 89.32 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin | at least 45 | 67.16 | deg | ss_cold | 67.16 | 69.21 | met on the schematic |
+| PMOS-cascode booster common-mode loop phase margin | at least 45 | 76.26 | deg | ff_cold | 76.26 | 78 | met on the schematic |
+| error of the 20th sample after a supply ramp | at most 0.025 | 0.00019 | % | ff_hot | 4e-05 | 0.00019 | met on the schematic |
+| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -85.43 | dBc | ff_cold | -112.43 | -85.43 | met on the schematic |
+| THD under mismatch | at most -70 | -97.67 | dBc | tt sample 1 | -109.53 | -97.67 | met on the schematic |
+| THD at the typical corner | at most -80 | -112.43 | dBc | tt | -112.43 | -112.43 | met on the schematic (stretch) |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.19 | uV | ff_hot | 55.91 | 77.19 | met on the schematic |
+| dynamic range on the model, 4096-point spectrum | at least 66 | 67.195 | dB | ff_hot | 67.195 | 69.997 | met on the schematic |
+| model settling time to 0.025% against the transistors | at most 10 | 1.81 | % | tt | 1.81 | 1.81 | met on the schematic |
+| least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 115.6 | mV | ss_hot | 115.6 | 320.5 | met on the schematic |
+
+The 4 MS/s mode, with `fast` high, is judged by rows of the project's own, each with the limit of its
+2 MS/s row, at tt, ss_hot, ff_cold and ff_hot, with mismatch at tt; the mode change is judged at
+every corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| closed-loop gain, full-scale steps, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9994 | met on the schematic |
+| closed-loop gain under mismatch, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9958 |  | tt sample 8 | 3.9958 | 4.0009 | met on the schematic |
+| settling error 115 ns into amplification, full-scale step, 4 MS/s mode | at most 0.025 | 0.003156 | % | ss_hot | 4.3e-05 | 0.003156 | met on the schematic |
+| supply current including the reference, 4 MS/s mode | at most 2.4 | 1.9577 | mA | tt | 1.9577 | 1.9577 | met on the schematic |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output, 4 MS/s mode | at least 86 | 119.87 | dB | ff_cold | 119.87 | 127.59 | met on the schematic |
+| main loop phase margin, amplification phase, 4 MS/s mode | at least 60 | 91.25 | deg | ff_cold | 91.25 | 96.13 | met on the schematic |
+| main loop phase margin, sampling-phase reset, 4 MS/s mode | at least 50 | 71.87 | deg | ff_hot | 71.87 | 75.17 | met on the schematic |
+| NMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 73.97 | deg | ff_hot | 73.97 | 74.48 | met on the schematic |
+| PMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 77.99 | deg | ff_cold | 77.99 | 80.27 | met on the schematic |
+| main common-mode loop phase margin, worse of both phases, 4 MS/s mode | at least 45 | 90.69 | deg | ss_hot | 90.69 | 92.11 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 68.34 | deg | ff_cold | 68.34 | 70.55 | met on the schematic |
+| PMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 76.35 | deg | ff_cold | 76.35 | 78.28 | met on the schematic |
+| error of the sample 10 us after the start of a supply ramp against the sample 10 us later, 4 MS/s mode | at most 0.025 | 0 | % | tt | 0 | 0 | met on the schematic |
+| THD, 2 Vpp differential coherent tone, 64-point record, 4 MS/s mode | at most -70 | -85.5 | dBc | ff_cold | -114.04 | -85.5 | met on the schematic |
+| THD under mismatch, 4 MS/s mode | at most -70 | -97.88 | dBc | tt sample 1 | -109.65 | -97.88 | met on the schematic |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C, 4 MS/s mode | at most 85 | 79.11 | uV | ff_hot | 63.71 | 79.11 | met on the schematic |
+| least vds - vdsat of the main cascodes, booster output devices, booster tails and the ota tail at -1, 0 and +1 V output, 4 MS/s mode | at least 100 | 139.4 | mV | ss_hot | 139.4 | 337.5 | met on the schematic |
+| dynamic range on the model, 4096-point spectrum, 4 MS/s mode | at least 66 | 66.982 | dB | ff_hot | 66.982 | 68.862 | met on the schematic |
+| model settling time to 0.025% against the transistors, 4 MS/s mode | at most 10 | 1.96 | % | tt | 1.96 | 1.96 | met on the schematic |
+| error of the third conversion after a change of the mode pin against the same input's settled conversion in the new mode, worst of four changes | at most 0.025 | 0.002898 | % | ss_hot | 0.000714 | 0.002898 | met on the schematic |
 
 The drawn core on its own (signoff/core.toml): zero DRC errors, an LVS match, capacitance
-extraction, and this row on the extraction with the schematic bias generator.
+extraction, and this row on the extraction with the schematic bias generator, in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain of the extracted core, worst of -1, 0 and +1 V differential output | at least 86 | 121.84 | dB | ff_cold | 121.84 | 130.53 | met |
+| open-loop DC gain of the extracted core, worst of -1, 0 and +1 V differential output | at least 86 | 123.29 | dB | ff_cold | 123.29 | 131.5 | met |
 
 ## Pins
 
