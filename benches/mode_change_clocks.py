@@ -3,7 +3,8 @@ mode-change bench, whose mode changes four times."""
 
 from pathlib import Path
 
-EDGE_NS = 1
+from settle_clocks import pwl
+
 # the input changes sign this long into every sampling phase, over 5 ns
 INPUT_DELAY_NS = 10
 INPUT_EDGE_NS = 5
@@ -53,14 +54,6 @@ def mode_edges():
             start, before = table[first - 1]
             rise, fall = MODES[before][1]["p2"]
             yield start + (rise + fall) // 2, placement
-
-
-def pwl(windows, high, low):
-    points = []
-    for rise, fall in windows:
-        points += [(0, high)] if rise == 0 else [(rise, low), (rise + EDGE_NS, high)]
-        points += [(fall, high), (fall + EDGE_NS, low)]
-    return " ".join(f"{time}n {level}" for time, level in points)
 
 
 def phase_windows(phase):
