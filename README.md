@@ -29,10 +29,13 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
 made on a clean clone of commit 1f91413 with an empty HOME, over the five corners and the mismatch
-samples. Every row of both modes is met. The planted slip of the crossed booster did not apply to
-that commit, whose core has new ports, so its fault check failed; the slip was regenerated in
-commit 560b013 and `signoff run signoff/notaboost.toml --only faults` was run on a clean clone of
-that commit, as given below. The whole run
+samples. Every row of both modes is met, and signoff/core.toml ended SIGNOFF PASS. The planted slip
+of the crossed booster did not apply to that commit, whose core has new ports, so the stage's
+fault check failed and that run ended SIGNOFF FAIL; the other slips were caught, and the open Cs
+unit is the listed miss. The slip was regenerated in commit 560b013. On a clean clone of that
+commit, `signoff run signoff/notaboost.toml --only faults` ran every patched copy, and each of the
+four slips made its row fail (the open Cs unit again gave no value); the clean re-run of those rows,
+which completes the fault check, had not finished when these tables were written. The whole run
 took 78.6 minutes (4715 s) on 8 cores, of which the planted faults took 25 minutes, far above the
 30 minutes that CI aims at, because the fast mode doubles the benches; it is listed in
 signoff/pending.
