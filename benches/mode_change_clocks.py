@@ -3,7 +3,7 @@ mode-change bench, whose mode changes four times."""
 
 from pathlib import Path
 
-from settle_clocks import pwl
+from settle_clocks import EDGE_NS, pwl
 
 # the input changes sign this long into every sampling phase, over 5 ns
 INPUT_DELAY_NS = 10
