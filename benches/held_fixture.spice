@@ -1,7 +1,7 @@
 * shared fixture of the benches that hold one phase at dc: sources, clocks and the dc law of the
 * capacitive-only nodes; the including bench instantiates xstage with the nodes outp, outn, vbcm,
-* yap, yan and vca brought out
-.param vicm=1.5 hold1=0
+* yap, yan and vca brought out, and its sampler as xsampler
+.param vicm=1.5 hold1=0 vbottom=1.5
 
 * the bottom plates float in p2 with only junction leakage on them, and without a shunt the
 * sampling-phase operating point falls back on ngspice's transient method, which holds p2 instead;
@@ -44,7 +44,7 @@ xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
 
 * dc law of the capacitive-only nodes: cf shorted at dc, and vctl at its refresh level against vcm.
 * Each law is a 1 S transconductance fed through a 1 ohm, 1 GF lowpass, so it holds at dc and is
-* open in every small-signal run and in the 5 us transient. Inductors in its place stopped the
+* open in every small-signal run and in the transient. Inductors in its place stopped the
 * operating point at the cold corners, and a 1 Gohm, 1 F lowpass left held-phase operating points
 * failing at ff_cold and fs_cold, where the 1 ohm one converged at every corner and crossing.
 * the outputs and summing nodes are seeded at vcm, because a cold operating point can settle on
@@ -63,3 +63,17 @@ clawcm slowcm 0 1e9
 glawcfp 0 yap slowcfp 0 1
 glawcfn 0 yan slowcfn 0 1
 glawcm 0 vca slowcm 0 1
+
+* the bottom plates of cs float in the amplification phase, joined by sbb, and settle where the
+* channel charge of the switches around them leaves them, 70 to 160 mV above the input common mode
+* that they sampled; the including deck sets vbottom to that level from its own transient. Without
+* a law the node shunt pulls them to 0 V, and sbb, which sits inside the amplification loop, is
+* then held with its pmos off. In the sampling phase sin drives them and the law is off.
+elawbp lawbp 0 vol='vbottom-v(xstage.xsampler.bp)'
+elawbn lawbn 0 vol='vbottom-v(xstage.xsampler.bn)'
+rlawbp lawbp slowbp 1 noisy=0
+rlawbn lawbn slowbn 1 noisy=0
+clawbp slowbp 0 1e9
+clawbn slowbn 0 1e9
+glawbp 0 xstage.xsampler.bp slowbp 0 {1-hold1}
+glawbn 0 xstage.xsampler.bn slowbn 0 {1-hold1}

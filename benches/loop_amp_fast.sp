@@ -15,26 +15,31 @@ vwboostpn gpbn gpan 0
 vwcmp vcb vca 0
 
 .control
-save outp outn vca ybp ybn vprp#branch vprn#branch
-tran 0.2n 5000n 0 0.2n
-meas tran tran_outp_p2 find v(outp) at=4743n
-set tran_outp_p2 = "$&tran_outp_p2"
-meas tran tran_outn_p2 find v(outn) at=4743n
-set tran_outn_p2 = "$&tran_outn_p2"
-meas tran tran_vctl_p2 find v(vca) at=4743n
-set tran_vctl_p2 = "$&tran_vctl_p2"
-echo "phase node op tran" > opcheck.txt
+save outp outn vca xstage.xsampler.bp xstage.xsampler.bn ybp ybn vprp#branch vprn#branch
+tran 0.2n 3000n 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata held_tran.dat v(outp) v(outn) v(vca) v(xstage.xsampler.bp) v(xstage.xsampler.bn)
+meas tran bottomp find v(xstage.xsampler.bp) at=2743n
+meas tran bottomn find v(xstage.xsampler.bn) at=2743n
+let bottom = (bottomp + bottomn)/2
+alterparam vbottom = $&bottom
+echo "phase node op" > opcheck.txt
 echo "held-phase operating points"
 
 alterparam hold1 = 0
 reset
 op
 let op_outp = v(outp)
-echo "p2 outp $&op_outp $tran_outp_p2" >> opcheck.txt
+echo "p2 outp $&op_outp" >> opcheck.txt
 let op_outn = v(outn)
-echo "p2 outn $&op_outn $tran_outn_p2" >> opcheck.txt
+echo "p2 outn $&op_outn" >> opcheck.txt
 let op_vctl = v(vca)
-echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
+echo "p2 vctl $&op_vctl" >> opcheck.txt
+let op_bp = v(xstage.xsampler.bp)
+echo "p2 bp $&op_bp" >> opcheck.txt
+let op_bn = v(xstage.xsampler.bn)
+echo "p2 bn $&op_bn" >> opcheck.txt
 alter @vprn[acphase] = 180
 alter @iprn[acphase] = 180
 ac dec 20 1k 10g

@@ -14,32 +14,31 @@ vwboostpp gpbp gpap 0
 vwboostpn gpbn gpan 0
 
 .control
-save outp outn vca vcb vprp#branch
-tran 0.2n 5000n 0 0.2n
-meas tran tran_outp_p2 find v(outp) at=4743n
-set tran_outp_p2 = "$&tran_outp_p2"
-meas tran tran_outn_p2 find v(outn) at=4743n
-set tran_outn_p2 = "$&tran_outn_p2"
-meas tran tran_vctl_p2 find v(vca) at=4743n
-set tran_vctl_p2 = "$&tran_vctl_p2"
-meas tran tran_outp_p1 find v(outp) at=4993n
-set tran_outp_p1 = "$&tran_outp_p1"
-meas tran tran_outn_p1 find v(outn) at=4993n
-set tran_outn_p1 = "$&tran_outn_p1"
-meas tran tran_vctl_p1 find v(vca) at=4993n
-set tran_vctl_p1 = "$&tran_vctl_p1"
-echo "phase node op tran" > opcheck.txt
+save outp outn vca xstage.xsampler.bp xstage.xsampler.bn vcb vprp#branch
+tran 0.2n 3000n 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata held_tran.dat v(outp) v(outn) v(vca) v(xstage.xsampler.bp) v(xstage.xsampler.bn)
+meas tran bottomp find v(xstage.xsampler.bp) at=2743n
+meas tran bottomn find v(xstage.xsampler.bn) at=2743n
+let bottom = (bottomp + bottomn)/2
+alterparam vbottom = $&bottom
+echo "phase node op" > opcheck.txt
 echo "held-phase operating points"
 
 alterparam hold1 = 0
 reset
 op
 let op_outp = v(outp)
-echo "p2 outp $&op_outp $tran_outp_p2" >> opcheck.txt
+echo "p2 outp $&op_outp" >> opcheck.txt
 let op_outn = v(outn)
-echo "p2 outn $&op_outn $tran_outn_p2" >> opcheck.txt
+echo "p2 outn $&op_outn" >> opcheck.txt
 let op_vctl = v(vca)
-echo "p2 vctl $&op_vctl $tran_vctl_p2" >> opcheck.txt
+echo "p2 vctl $&op_vctl" >> opcheck.txt
+let op_bp = v(xstage.xsampler.bp)
+echo "p2 bp $&op_bp" >> opcheck.txt
+let op_bn = v(xstage.xsampler.bn)
+echo "p2 bn $&op_bn" >> opcheck.txt
 ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames
@@ -55,11 +54,15 @@ alterparam hold1 = 1
 reset
 op
 let op_outp = v(outp)
-echo "p1 outp $&op_outp $tran_outp_p1" >> opcheck.txt
+echo "p1 outp $&op_outp" >> opcheck.txt
 let op_outn = v(outn)
-echo "p1 outn $&op_outn $tran_outn_p1" >> opcheck.txt
+echo "p1 outn $&op_outn" >> opcheck.txt
 let op_vctl = v(vca)
-echo "p1 vctl $&op_vctl $tran_vctl_p1" >> opcheck.txt
+echo "p1 vctl $&op_vctl" >> opcheck.txt
+let op_bp = v(xstage.xsampler.bp)
+echo "p1 bp $&op_bp" >> opcheck.txt
+let op_bn = v(xstage.xsampler.bn)
+echo "p1 bn $&op_bn" >> opcheck.txt
 ac dec 20 1k 10g
 set wr_singlescale
 set wr_vecnames

@@ -6,37 +6,55 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from notaboost import MeasureError, loop_gain_tian, phase_margin, read_wrdata, worst
+from notaboost import (MeasureError, loop_gain_tian, periodic_drift_bound, phase_margin, read_wrdata,
+                       sample_at, worst)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loops import MARKER
+from loops import CHECKED, MARKER, TRANSIENT_DATA, check_instants_ns
 
 # the dc law must place the outputs and vctl where the clocked circuit settles
 OP_TOLERANCE_V = 0.010
+# steps of a node from one period to the next below 0.2 mV are within the transient's resolution
+# at reltol 1e-4, so they are taken as they are and not extrapolated
+RESOLVED_STEP_V = 2e-4
+
+
+def operating_points(path):
+    """Held operating point of every checked node, by phase."""
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    points = {}
+    for row in filter(None, (line.strip() for line in path.read_text().split("\n")[1:])):
+        fields = row.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{path}: unreadable line '{row}'")
+        phase, node, value = fields
+        try:
+            points[phase, node] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line '{row}'") from None
+    return points
 
 
 def operating_point_error(folder, phases):
-    path = folder / "opcheck.txt"
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    rows = path.read_text().split("\n")[1:]
-    seen, largest = set(), 0.0
-    for row in filter(None, (line.strip() for line in rows)):
-        fields = row.split()
-        if len(fields) != 4:
-            raise MeasureError(f"{path}: unreadable line '{row}'")
-        phase, node, at_op, in_tran = fields
-        try:
-            error = abs(float(at_op) - float(in_tran))
-        except ValueError:
-            raise MeasureError(f"{path}: unreadable line '{row}'") from None
-        if error != error:
-            raise MeasureError(f"{path}: not a number in '{row}'")
-        seen.add(phase)
-        largest = max(largest, error)
-    if missing := set(phases) - seen:
-        raise MeasureError(f"{path} has no line for {sorted(missing)}")
+    """Largest distance of a held operating point from the clocked circuit's periodic state: the
+    node at the end of its phase in the last period of the transient, plus the bound on the
+    drift still to come."""
+    points = operating_points(folder / "opcheck.txt")
+    vectors = dict(CHECKED)
+    wave = read_wrdata(folder / TRANSIENT_DATA, list(vectors.values()))
+    largest = 0.0
+    for phase in phases:
+        instants = [instant * 1e-9 for instant in check_instants_ns(phase)]
+        for node, vector in vectors.items():
+            if (phase, node) not in points:
+                raise MeasureError(f"{folder / 'opcheck.txt'} has no line for {node} in {phase}")
+            last, drift = periodic_drift_bound(sample_at(wave["time"], wave[vector], instants), RESOLVED_STEP_V)
+            error = abs(points[phase, node] - last) + drift
+            if error != error:
+                raise MeasureError(f"not a number for {node} in {phase}")
+            largest = max(largest, error)
     return largest
 
 

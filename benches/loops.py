@@ -17,15 +17,50 @@ BENCHES = {
     "loop_cm": ("main common-mode loop in both phases", "cm", ["single"], [("p2", 0), ("p1", 1)]),
 }
 
-# last instant of each held phase in the tenth period of the transient
-PHASE_END_NS = {"p1": 4993, "p2": 4743}
+# The transient starts from the held amplification phase and runs the clocks, so that the check
+# can compare each held operating point with the clocked circuit. The end of each held phase in
+# its last three periods bounds the drift that the switched-capacitor cmfb has still to make.
+PERIOD_NS = 500
+PERIODS = 6
+PHASE_END_NS = {"p2": 243, "p1": 493}
+CHECKED_PERIODS = 3
+# a 5 ns step limit; the 0.2 ns limit that the inductors of an earlier dc law needed took three
+# times as long and moved no figure
+TRANSIENT = f"tran 0.2n {PERIOD_NS * PERIODS}n 0 5n"
+TRANSIENT_DATA = "held_tran.dat"
 
 # printed before the held-phase operating points, so that loop_post.py can check that none of
 # them fell back on ngspice's transient method
 MARKER = "held-phase operating points"
 
 # nodes whose operating point is held against the transient
-CHECKED = (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)"))
+CHECKED = (("outp", "v(outp)"), ("outn", "v(outn)"), ("vctl", "v(vca)"),
+           ("bp", "v(xstage.xsampler.bp)"), ("bn", "v(xstage.xsampler.bn)"))
+
+
+def check_instants_ns(phase):
+    """Ends of one held phase in the last periods of the transient."""
+    return [PERIOD_NS * period + PHASE_END_NS[phase] for period in range(PERIODS - CHECKED_PERIODS, PERIODS)]
+
+
+def transient_check():
+    """Control lines that run the clocked transient, write the checked nodes and give the bottom
+    plates' law of the amplification phase their level at its end."""
+    vectors = " ".join(vector for _, vector in CHECKED)
+    end = check_instants_ns("p2")[-1]
+    return [TRANSIENT, "set wr_singlescale", "set wr_vecnames", f"wrdata {TRANSIENT_DATA} {vectors}",
+            f"meas tran bottomp find v(xstage.xsampler.bp) at={end}n",
+            f"meas tran bottomn find v(xstage.xsampler.bn) at={end}n",
+            "let bottom = (bottomp + bottomn)/2", "alterparam vbottom = $&bottom",
+            'echo "phase node op" > opcheck.txt', f'echo "{MARKER}"']
+
+
+def held_operating_point(phase, hold):
+    """Control lines that find one held phase's operating point and write its checked nodes."""
+    text = [f"alterparam hold1 = {hold}", "reset", "op"]
+    for node, vector in CHECKED:
+        text += [f"let op_{node} = {vector}", f'echo "{phase} {node} $&op_{node}" >> opcheck.txt']
+    return text
 
 
 def probe(cut, mode):
@@ -50,18 +85,11 @@ def wires(cut):
 def control(cut, modes, phases):
     bp, _, bn, _ = CUTS[cut]
     sides = ["p", "n"] if bn else ["p"]
-    saved = ["outp", "outn", "vca", bp, *([bn] if bn else []), *(f"vpr{side}#branch" for side in sides)]
-    text = [".control", "save " + " ".join(saved), "tran 0.2n 5000n 0 0.2n"]
-    for phase, _ in phases:
-        at = PHASE_END_NS[phase]
-        for node, vector in CHECKED:
-            name = f"tran_{node}_{phase}"
-            text += [f"meas tran {name} find {vector} at={at}n", f'set {name} = "$&{name}"']
-    text += ['echo "phase node op tran" > opcheck.txt', f'echo "{MARKER}"']
+    checked = [vector[2:-1] for _, vector in CHECKED]
+    saved = [*checked, bp, *([bn] if bn else []), *(f"vpr{side}#branch" for side in sides)]
+    text = [".control", "save " + " ".join(saved), *transient_check()]
     for phase, hold in phases:
-        text += ["", f"alterparam hold1 = {hold}", "reset", "op"]
-        for node, vector in CHECKED:
-            text += [f"let op_{node} = {vector}", f'echo "{phase} {node} $&op_{node} $tran_{node}_{phase}" >> opcheck.txt']
+        text += ["", *held_operating_point(phase, hold)]
         for mode in modes:
             if mode == "cm":
                 text += ["alter @vprn[acphase] = 0", "alter @iprn[acphase] = 0"]

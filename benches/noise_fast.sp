@@ -11,7 +11,7 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 vwmainp ybp yap dc 0 ac 0
 vwmainn ybn yan dc 0 ac 0 180
 
-* one capacitor unit of the sampler, measured at the corner
+* one capacitor unit of the sampler, measured at the corner in the same ac run as cin
 xcunit cunit 0 cap_cmim w=25.82e-6 l=25.82e-6
 rcunit cdrive cunit 1
 vcunit cdrive 0 dc 0 ac 1
@@ -21,17 +21,16 @@ vnref nref 0 dc 0 ac 1
 rnref nref 0 1k
 
 .control
-save outp outn vca
-tran 0.2n 5000n 0 0.2n
-meas tran tran_outp find v(outp) at=4743n
-set tran_outp = "$&tran_outp"
-meas tran tran_outn find v(outn) at=4743n
-set tran_outn = "$&tran_outn"
-meas tran tran_outp1 find v(outp) at=4993n
-set tran_outp1 = "$&tran_outp1"
-meas tran tran_outn1 find v(outn) at=4993n
-set tran_outn1 = "$&tran_outn1"
-echo "phase node op tran" > opcheck.txt
+save outp outn vca xstage.xsampler.bp xstage.xsampler.bn
+tran 0.2n 3000n 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata held_tran.dat v(outp) v(outn) v(vca) v(xstage.xsampler.bp) v(xstage.xsampler.bn)
+meas tran bottomp find v(xstage.xsampler.bp) at=2743n
+meas tran bottomn find v(xstage.xsampler.bn) at=2743n
+let bottom = (bottomp + bottomn)/2
+alterparam vbottom = $&bottom
+echo "phase node op" > opcheck.txt
 echo "held-phase operating points"
 
 * amplification phase: noise held on the adc capacitors
@@ -40,11 +39,14 @@ reset
 op
 let op_outp = v(outp)
 let op_outn = v(outn)
-echo "p2 outp $&op_outp $tran_outp" >> opcheck.txt
-echo "p2 outn $&op_outn $tran_outn" >> opcheck.txt
-ac lin 1 1meg 1meg
-let cu = abs(imag(i(vcunit)))/(2*pi*1e6)
-set cuv = "$&cu"
+let op_vctl = v(vca)
+let op_bp = v(xstage.xsampler.bp)
+let op_bn = v(xstage.xsampler.bn)
+echo "p2 outp $&op_outp" >> opcheck.txt
+echo "p2 outn $&op_outn" >> opcheck.txt
+echo "p2 vctl $&op_vctl" >> opcheck.txt
+echo "p2 bp $&op_bp" >> opcheck.txt
+echo "p2 bn $&op_bn" >> opcheck.txt
 noise v(adcp,adcn) vnref dec 20 1k 10g
 let vout2 = onoise_total^2
 set vout2v = "$&vout2"
@@ -55,13 +57,21 @@ reset
 op
 let op_outp = v(outp)
 let op_outn = v(outn)
-echo "p1 outp $&op_outp $tran_outp1" >> opcheck.txt
-echo "p1 outn $&op_outn $tran_outn1" >> opcheck.txt
+let op_vctl = v(vca)
+let op_bp = v(xstage.xsampler.bp)
+let op_bn = v(xstage.xsampler.bn)
+echo "p1 outp $&op_outp" >> opcheck.txt
+echo "p1 outn $&op_outn" >> opcheck.txt
+echo "p1 vctl $&op_vctl" >> opcheck.txt
+echo "p1 bp $&op_bp" >> opcheck.txt
+echo "p1 bn $&op_bn" >> opcheck.txt
 alter @vwmainp[acmag] = 0.5
 alter @vwmainn[acmag] = 0.5
 ac lin 1 1meg 1meg
 let cin = abs(imag((i(vwmainp) - i(vwmainn))/(v(ybp) - v(ybn))))/(2*pi*1e6)
 set cinv = "$&cin"
+let cu = abs(imag(i(vcunit)))/(2*pi*1e6)
+set cuv = "$&cu"
 alter @vwmainp[acmag] = 0
 alter @vwmainn[acmag] = 0
 noise v(ybp,ybn) vnref dec 20 1k 10g

@@ -372,3 +372,25 @@ def decay_time_constant(t, v, final, t_from, t_to):
     if slope >= 0:
         raise MeasureError("the error does not decay over the window")
     return float(-1 / slope)
+
+
+def periodic_drift_bound(values, settled=1e-5, slowest=0.8):
+    """Last value of a sequence taken at the same instant of consecutive clock periods, and a
+    bound on how far it still lies from the periodic steady state.
+
+    The sequence is taken to approach its limit geometrically, as a switched-capacitor loop
+    removes a fixed share of its error each period. With the last two steps d1 and d2 the ratio
+    is r = |d2/d1| and the rest of the approach is at most |d2| r / (1 - r). A last step below
+    ``settled`` is the bound itself. A ratio of ``slowest`` or more, or a growing step, means
+    that the record is too short to tell where the sequence ends, and is refused.
+    """
+    values = _finite("values", values)
+    if values.ndim != 1 or values.size < 3:
+        raise MeasureError(f"at least 3 periods are needed, got {values.size}")
+    first, last = np.diff(values[-3:])
+    if abs(last) < settled:
+        return float(values[-1]), float(abs(last))
+    if first == 0 or abs(last / first) >= slowest:
+        raise MeasureError(f"the steps {first:.3g} and {last:.3g} do not shrink fast enough to bound the drift")
+    ratio = abs(last / first)
+    return float(values[-1]), float(abs(last) * ratio / (1 - ratio))

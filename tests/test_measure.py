@@ -10,6 +10,7 @@ from notaboost import (
     decay_time_constant,
     edges,
     loop_gain_tian,
+    periodic_drift_bound,
     phase_margin,
     read_wrdata,
     sample_at,
@@ -452,3 +453,57 @@ def test_snr_of_a_silent_record_fails():
 def test_snr_garbled_record_fails(samples, cycles):
     with pytest.raises(MeasureError):
         snr_db(samples, cycles)
+
+
+# drift still to come in a periodically clocked circuit
+
+def geometric(limit, step, ratio, count=6):
+    return [limit - step * ratio**period for period in range(count)]
+
+
+@pytest.mark.parametrize("ratio", [0.3, 0.6])
+def test_drift_bound_of_a_geometric_approach_reaches_the_limit(ratio):
+    values = geometric(1.5, 2e-3, ratio)
+    last, drift = periodic_drift_bound(values)
+    assert last == values[-1]
+    assert last + drift == pytest.approx(1.5, abs=1e-12)
+
+
+def test_drift_bound_from_above_and_below():
+    falling = geometric(1.5, -2e-3, 0.5)
+    last, drift = periodic_drift_bound(falling)
+    assert last - drift == pytest.approx(1.5, abs=1e-12)
+
+
+def test_drift_bound_tells_a_slower_approach():
+    # the same last step with twice the share left per period leaves twice and more the drift
+    _, fast = periodic_drift_bound([1.0, 1.0 + 4e-4, 1.0 + 6e-4])
+    _, slow = periodic_drift_bound([1.0, 1.0 + 2.67e-4, 1.0 + 4.67e-4])
+    assert fast == pytest.approx(2e-4, rel=1e-6)
+    assert slow > 2 * fast
+
+
+def test_drift_bound_of_a_settled_node_is_its_last_step():
+    assert periodic_drift_bound([1.1, 1.1 + 3e-6, 1.1 + 2e-6]) == pytest.approx((1.1 + 2e-6, 1e-6))
+
+
+def test_drift_bound_of_an_oscillating_approach():
+    values = [1.5 + 1e-3 * (-0.5) ** period for period in range(6)]
+    last, drift = periodic_drift_bound(values)
+    assert abs(last - 1.5) <= drift
+
+
+@pytest.mark.parametrize("values", [
+    [1.0, 1.001, 1.0019],          # too slow to bound within the record
+    [1.0, 1.001, 1.003],           # growing
+    [1.0, 1.0, 1.001],             # a step out of a still record
+])
+def test_drift_bound_refuses_a_record_that_has_not_settled(values):
+    with pytest.raises(MeasureError):
+        periodic_drift_bound(values)
+
+
+@pytest.mark.parametrize("values", [[1.0, 1.001], [1.0, np.nan, 1.0, 1.0], "abc", [[1.0, 1.0], [1.0, 1.0]]])
+def test_drift_bound_garbled_record_fails(values):
+    with pytest.raises(MeasureError):
+        periodic_drift_bound(values)
