@@ -30,6 +30,9 @@ DECKS = {
     "noise": "noise.sp",
     "settle": "settle.sp",
 }
+# the agreement with the transistors' own settle run is judged at the typical corner only, so the
+# settle run is made there; the datasheet compares the other corners with the settle bench
+AGREEMENT_CORNER = "tt"
 # the 4 MS/s mode runs the fast copies of the benches that set its pin
 FAST_DECKS = DECKS | {name: deck.replace(".sp", "_fast.sp") for name, deck in DECKS.items() if deck.endswith(".sp")}
 
@@ -64,21 +67,28 @@ def compose(deck, header, netlist, fast):
     else:
         title, body = f"notaboost model run {deck.stem}", lines
         text = [title, f".include {header}", f".include {netlist}", f".param fast={int(fast)}"]
-    for line in body:
+    return "\n".join(text + expand(body, deck.parent) + [".end"]) + "\n"
+
+
+def expand(lines, folder):
+    """Lines with the benches' includes written out in place, since an include of theirs can hold
+    the level above the cells (stage.spice), whose own includes the netlist replaces."""
+    text = []
+    for line in lines:
         words = line.split()
         if words and words[0].lower() == ".include":
-            path = (deck.parent / words[1].strip('"')).resolve()
+            path = (folder / words[1].strip('"')).resolve()
             if path.parent == ROOT / "cells":
                 # the netlist holds the cells, so only the level above them is taken
                 text += [kept for kept in path.read_text().splitlines()
                          if not kept.lower().startswith(".include")]
             else:
-                text.append(f".include {path}")
+                text += expand(path.read_text().splitlines(), path.parent)
         elif words and words[0].lower() == ".end":
             continue
         else:
             text.append(line)
-    return "\n".join(text + [".end"]) + "\n"
+    return text
 
 
 def simulate(name, top, mode):
@@ -205,7 +215,11 @@ def main():
     top = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     celsius = float(os.environ["SIGNOFF_TEMP"])
-    folders = {name: simulate(name, top, mode) for name in DECKS}
+    folders = {}
+    for name in DECKS:
+        if name == "settle" and os.environ["SIGNOFF_CORNER"] != AGREEMENT_CORNER:
+            continue
+        folders[name] = simulate(name, top, mode)
 
     output, input, _, _ = dcgain_post.transfer(folders["dcgain"])
     gains = [dcgain_post.gain_at(output, input, level) for level in LEVELS]
@@ -253,6 +267,8 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 
+    if "settle" not in folders:
+        return
     measured = settle_post.figures(folders["settle"], vdd, mode)
     settle_post.check_common_mode(measured)
     transistors = float(measured["settle_ns"])

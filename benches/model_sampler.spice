@@ -28,6 +28,19 @@ voutn outn 0 dc 1.5 ac 0
 vadcp adcp 0 dc 1.5 ac 0
 vadcn adcn 0 dc 1.5 ac 0
 
+* the bottom plates float in the amplification phase, where a 1 S law behind a 1 ohm, 1 GF lowpass
+* holds them at the sampled common mode at dc and is open in the ac runs; the node shunt alone
+* would pull them to 0 V and read sbb at the wrong gate drive. The clocked stage leaves them 70 to
+* 160 mV higher, which moves r_series by 2.6 % at tt (111.4 ohm at 1.5 V, 114.3 ohm at 1.611 V).
+elawbp lawbp 0 vol='1.5-v(xsampler.bp)'
+elawbn lawbn 0 vol='1.5-v(xsampler.bn)'
+rlawbp lawbp slowbp 1 noisy=0
+rlawbn lawbn slowbn 1 noisy=0
+clawbp slowbp 0 1e9
+clawbn slowbn 0 1e9
+glawbp 0 xsampler.bp slowbp 0 {1-hold1}
+glawbn 0 xsampler.bn slowbn 0 {1-hold1}
+
 * one capacitor unit alone, the size of the adc sampling capacitor
 xcunit cunit 0 cap_cmim w=25.82e-6 l=25.82e-6
 vcunit cunit 0 dc 0 ac 1
