@@ -30,7 +30,7 @@ save v(adcp) v(adcn) v(xstage.outp) v(xstage.outn) v(p1) v(p2) v(p2e) v(fast) v(
 + v(xstage.vbp) v(xstage.vbcm) v(xstage.vctl) v(xstage.vbcn) v(xstage.vbcp) v(xstage.ibn)
 + v(xstage.ibp) v(xstage.vbpf) v(xstage.vbnf) v(xstage.xbias.vbn) v(xstage.xbias.nlev)
 + v(xstage.xbias.plev) v(vdd)
-tran 0.1n 17020n 0 0.5n
+tran 0.1n 17020n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata mode_change.dat v(adcp) v(adcn) v(xstage.outp) v(xstage.outn) v(p1) v(p2) v(p2e) v(fast)

@@ -1,60 +1,10 @@
 notaboost startup_fast: supply, vcm, input and iref ramp together over 5 us while the clocks and full-scale steps run, 4 MS/s mode
-.include ../cells/stage.spice
-.param vicm=1.5 vfs=0.25 tramp=5u
-.option method=gear
-
-* every source scales with the supply ramp, so nothing drives the stage before its wells are up
-vramp ramp 0 pwl(0 0 {tramp} 1)
-bsup vsupply 0 v={vdd}*v(ramp)
-rsup vsupply vdd 1
-biref vdd iref i=10u*v(ramp)
-bvcm svcm 0 v=1.5*v(ramp)
-rvcm svcm vcm 10
-
-* full-scale input of alternate sign each period, changed during the sampling phase
-vsign sign 0 pulse(-1 1 10n 5n 5n 245n 500n)
-bvinp svinp 0 v=v(ramp)*({vicm}+v(sign)*{vfs/2})
-bvinn svinn 0 v=v(ramp)*({vicm}-v(sign)*{vfs/2})
-rinp svinp vinp 1k
-rinn svinn vinn 1k
-
-* clocks, sampling phase first, their high level follows the supply
-vu1 u1 0 pulse(1 0 119n 1n 1n 130n 250n)
-vu1e u1e 0 pulse(1 0 116n 1n 1n 133n 250n)
-vu2 u2 0 pulse(0 1 125n 1n 1n 118n 250n)
-vu2e u2e 0 pulse(0 1 125n 1n 1n 115n 250n)
-bp1 sp1 0 v=v(vsupply)*v(u1)
-bp1b sp1b 0 v=v(vsupply)*(1-v(u1))
-bp1e sp1e 0 v=v(vsupply)*v(u1e)
-bp1eb sp1eb 0 v=v(vsupply)*(1-v(u1e))
-bp2 sp2 0 v=v(vsupply)*v(u2)
-bp2b sp2b 0 v=v(vsupply)*(1-v(u2))
-bp2e sp2e 0 v=v(vsupply)*v(u2e)
-bp2eb sp2eb 0 v=v(vsupply)*(1-v(u2e))
-rp1 sp1 p1 100
-rp1b sp1b p1b 100
-rp1e sp1e p1e 100
-rp1eb sp1eb p1eb 100
-rp2 sp2 p2 100
-rp2b sp2b p2b 100
-rp2e sp2e p2e 100
-rp2eb sp2eb p2eb 100
-
-* mode pin of the 4 MS/s mode, its high level following the supply as the clocks do
-.param fast=1
-* the parentheses matter: a b source takes {1-fast} in as bare text, so v*{1-fast} read v*1-fast
-bfast sfast 0 v=v(vsupply)*({fast})
-bfastb sfastb 0 v=v(vsupply)*(1-{fast})
-rfast sfast fast 100
-rfastb sfastb fastb 100
-
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb fast fastb stage
-xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
-xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
+.param fast=1 period=250n
+.include startup_stage.spice
 
 .control
 save adcp adcn u1 u2 svinp svinn
-tran 0.2n 20600n 0 1n
+tran 0.2n 15600n 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata startup_fast.dat v(adcp) v(adcn) v(u1) v(u2) v(svinp) v(svinn)

@@ -1,4 +1,4 @@
-"""Start-up error: sample 20 against sample 40, once sample 40 shows a working stage."""
+"""Start-up error: sample 20 against sample 30, once sample 30 shows a working stage."""
 
 import os
 import sys
@@ -8,8 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from notaboost import MeasureError, edges, read_wrdata, sample_at
 
-# per mode: data file and the samples compared, the early one 10 us after the ramp starts
-MODES = {"slow": ("startup.dat", 20, 40), "fast": ("startup_fast.dat", 40, 80)}
+# per mode: data file and the samples compared, the early one 10 us after the ramp starts and the
+# late one 5 us after it
+MODES = {"slow": ("startup.dat", 20, 30), "fast": ("startup_fast.dat", 40, 60)}
 GAIN_RANGE = (3.98, 4.02)
 VCM = 1.5
 CM_WINDOW = 0.050

@@ -1,55 +1,10 @@
 notaboost thd: 2 Vpp differential coherent tone, 7 cycles in 64 samples after 6 periods of warm-up
-.include ../cells/stage.spice
-.param vicm=1.5 vfs=0.25 ftone={7*2e6/64}
-* the adc capacitors and the cmfb refresh plates float in one phase or the other, so every node
-* gets a shunt for the operating point; 100 Gohm, because with 1 Tohm the operating point failed at
-* some corners and mismatch samples and the transient then started far from the settled common mode
-.option method=gear rshunt=1e11
-
-vsup vsupply 0 {vdd}
-rsup vsupply vdd 1
-iref vdd iref 10u
-vvcm svcm 0 1.5
-rvcm svcm vcm 10
-
-* tone through the source impedance
-vvinp svinp 0 sin({vicm} {vfs/2} {ftone})
-vvinn svinn 0 sin({vicm} {-vfs/2} {ftone})
-rinp svinp vinp 1k
-rinn svinn vinn 1k
-
-* clocks through 100 ohm, sampling phase first
-vp1 sp1 0 pulse({vdd} 0 244n 1n 1n 255n 500n)
-vp1b sp1b 0 pulse(0 {vdd} 244n 1n 1n 255n 500n)
-vp1e sp1e 0 pulse({vdd} 0 241n 1n 1n 258n 500n)
-vp1eb sp1eb 0 pulse(0 {vdd} 241n 1n 1n 258n 500n)
-vp2 sp2 0 pulse(0 {vdd} 250n 1n 1n 243n 500n)
-vp2b sp2b 0 pulse({vdd} 0 250n 1n 1n 243n 500n)
-vp2e sp2e 0 pulse(0 {vdd} 250n 1n 1n 240n 500n)
-vp2eb sp2eb 0 pulse({vdd} 0 250n 1n 1n 240n 500n)
-rp1 sp1 p1 100
-rp1b sp1b p1b 100
-rp1e sp1e p1e 100
-rp1eb sp1eb p1eb 100
-rp2 sp2 p2 100
-rp2b sp2b p2b 100
-rp2e sp2e p2e 100
-rp2eb sp2eb p2eb 100
-
-* 2 MS/s mode
-.param fast=0
-.include mode_pin.spice
-
-xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb fast fastb stage
-xcadcp adcp 0 cap_cmim w=25.82u l=25.82u
-xcadcn adcn 0 cap_cmim w=25.82u l=25.82u
-
-* 6 periods of warm-up are enough because the stage starts from a settled common mode
-.include stage_cm_law.spice
+.param fast=0 period=500n
+.include thd_stage.spice
 
 .control
 save adcp adcn p2
-tran 0.2n 35100n 0 1n
+tran 0.2n 35100n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(adcp) v(adcn) v(p2)
