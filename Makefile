@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS ?= build/gds/core.gds
 
-.PHONY: all stage test check build layout rules signoff pending crossings wires wires-update datasheet clean
+.PHONY: all stage test check build layout rules signoff pending crossings views wires wires-update datasheet clean
 
 all: stage
 
@@ -56,9 +56,15 @@ wires: layout
 wires-update: wires
 	cp build/wires/core_wires.spice benches/core_wires.spice
 
-# tables and curves of doc/datasheet.rst from the stage's last signoff run
+# noise and the model of both modes at every corner on the schematics of the core's blocks, outside
+# CI, for the datasheet's comparison with the extracted core
+views: layout
+	$(SIGNOFF) sim signoff/notaboost.toml noise noise_fast model model_fast --schematic --samples 0 --out build/views
+
+# tables and curves of doc/datasheet.rst from the stage's last signoff run, and from `make views`
+# where it has been run
 datasheet:
-	$(PYTHON) doc/datasheet.py build/signoff/notaboost
+	$(PYTHON) doc/datasheet.py build/signoff/notaboost $(if $(wildcard build/views/spec),--views build/views)
 
 clean:
 	rm -rf build

@@ -1,9 +1,10 @@
-"""Runs each block's shortest bench at the crossings of crossings.toml and writes doc/crossings.rst."""
+"""Runs each block's shortest bench of both modes at the crossings of crossings.toml, and thd with
+mismatch at the fast corners, then writes doc/crossings.rst."""
 
+import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,55 +12,55 @@ CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_bcs_hot", "ff_wcs_cold", "sf_hot", "sf_cold", "fs_hot", "fs_cold"]
 BENCHES = ["headroom", "dcgain", "loop_amp", "loop_samp", "loop_boostn", "loop_boostp", "loop_cm",
            "noise", "settle", "startup"]
+MODES = ("", "_fast")
 # thd, the longest bench, only where the split of the adc switch's charge moves most: the skewed
 # processes, and mismatch at the fast corners, where the nominal margin is smallest
 THD_CORNERS = ["sf_hot", "sf_cold", "fs_hot", "fs_cold"]
 THD_MISMATCH = {"corners": ["ff_cold", "ff_hot"], "samples": 5}
 ROW = re.compile(r"^row (\w+), (.+?): (.+?) \((.+?)\) at (\w+(?: sample \d+)?)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)")
+JOBS = os.cpu_count() or 1
 
 
-def run_bench(bench, corners=CORNERS, config=CONFIG, samples=0, wanted=None):
-    # the corners of one bench share its run folder, so they run one after another
+def run(benches, corner, config=CONFIG, samples=0, wanted=None):
+    """Rows of one signoff sim of some benches at one corner, each row with signoff's own status."""
+    out = ROOT / "build" / "crossings" / f"{corner}-{samples}-{benches[0]}"
+    result = subprocess.run(["signoff", "sim", config, *benches, "--corner", corner, "--samples", str(samples),
+                             "-j", str(JOBS), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    lines = result.stdout.splitlines()
+    found = [match.groups() for match in map(ROW.match, lines) if match]
+    unmeasured = [match.groups() for match in map(UNMEASURED.match, lines) if match]
     rows = []
-    for corner in corners:
-        result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples)],
-                                cwd=ROOT, capture_output=True, text=True)
-        lines = result.stdout.splitlines()
-        found = [match.groups() for match in map(ROW.match, lines) if match]
-        unmeasured = [match.groups() for match in map(UNMEASURED.match, lines) if match]
-        if not found and not unmeasured:
-            tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-            rows.append((bench, corner, "no figure", "", f"the bench did not run: {tail[0]}"))
-        for name, status, value, limit, where in found:
-            if wanted is None or name == wanted:
-                rows.append((name, where, value, limit, status))
-        for name, reason in unmeasured:
-            if wanted is None or name == wanted:
-                rows.append((name, corner, "no figure", "", f"not measured: {reason}"))
+    if not found and not unmeasured:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        rows.append((" ".join(benches), corner, "no figure", "", f"the benches did not run: {tail[0]}"))
+    for name, status, value, limit, where in found:
+        if wanted is None or name in wanted:
+            rows.append((name, where, value, limit, status))
+    for name, reason in unmeasured:
+        if wanted is None or name in wanted:
+            rows.append((name, corner, "no figure", "", f"not measured: {reason}"))
     return rows
 
 
-def thd_runs():
-    """thd at the skewed crossings, then under mismatch at the fast corners of the specification."""
-    rows = run_bench("thd", THD_CORNERS, wanted="thd")
-    return rows + run_bench("thd", THD_MISMATCH["corners"], "signoff/notaboost.toml", THD_MISMATCH["samples"],
-                            wanted="thd_mismatch")
-
-
 def main():
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        thd = pool.submit(thd_runs)
-        rows = [row for rows in pool.map(run_bench, BENCHES) for row in rows] + thd.result()
+    benches = [bench + mode for mode in MODES for bench in BENCHES]
+    rows = [row for corner in CORNERS for row in run(benches, corner)]
+    rows += [row for corner in THD_CORNERS for row in run(["thd", "thd_fast"], corner, wanted={"thd", "thd_fast"})]
+    rows += [row for corner in THD_MISMATCH["corners"]
+             for row in run(["thd", "thd_fast"], corner, "signoff/notaboost.toml", THD_MISMATCH["samples"],
+                            wanted={"thd_mismatch", "thd_fast_mismatch", "thd", "thd_fast"})]
+    rows.sort(key=lambda row: (row[0], row[1]))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
     lines = ["Crossings", "=========", "",
              f"Written by crossings/run.py from ``make crossings`` on commit {commit}. Each block's",
-             "shortest bench was run once at each crossing with ``signoff sim`` and no mismatch. The dcgain,",
-             "noise, settle and startup benches simulate the extracted core with the schematics of the bias",
-             "and the sampler; headroom and the loop benches, which reach inside the core, simulate its",
-             "blocks' schematics. thd ran at the four skewed crossings, and with five mismatch samples at",
-             "ff_cold and ff_hot of the specification's corners, where its margin is smallest.", "",
+             "shortest bench of both modes was run once at each crossing with ``signoff sim`` and no mismatch.",
+             "The dcgain, noise, settle and startup benches simulate the extracted core with the schematics of",
+             "the bias generator and the sampler; headroom and the loop benches, which reach inside the core,",
+             "simulate its blocks' schematics with the drawn capacitance. thd and thd_fast ran at the four",
+             "skewed crossings, and with five mismatch samples at ff_cold and ff_hot of the specification's",
+             "corners, where their margin is smallest. Each status is signoff's own.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Corner", "     - Figure", "     - Limit", "     - Status"]
     for row in rows:

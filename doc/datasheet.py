@@ -35,7 +35,8 @@ SCRIPT = "doc/datasheet.py"
 TYPICAL = "tt"
 MODEL = "model"
 # the row whose corners are those of the 4 MS/s mode
-FAST_ROW = "settling_fast"
+# the 4 MS/s mode's rows and the mode change, which get a table of their own
+MODE_BENCHES = ("mode_change",)
 GAIN = 4
 SAMPLE_RATE = 2e6
 SPECTRUM_POINTS = 4096
@@ -63,7 +64,9 @@ TALL_FIGURE = {"figsize": (6, 4.6), "dpi": 100}
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange",
            "ss_cold": "tab:purple"}
 
-# figures of the model bench, as it prints them, and their columns in the model table
+# figures of the model bench, as it prints them, and their columns in the model table; the
+# transistors' settling comes from the settle bench of the same corner and run
+TRANSISTOR_FIGURES = ("transistor_settle_ns", "agree_pct")
 MODEL_FIGURES = (
     ("settle_ns", "model settling (ns)", "{:.1f}"),
     ("transistor_settle_ns", "transistors' settling (ns)", "{:.1f}"),
@@ -337,6 +340,10 @@ def row_named(rows, name):
     return next(row for row in rows if row["name"] == name)
 
 
+def fast_row(row):
+    return row["bench"].endswith("_fast") or row["bench"] in MODE_BENCHES
+
+
 def noise(run, rows, values):
     names = [name for name, _ in NOISE_TERMS] + ["vin_uv", "cin_pf", "cunit_pf"]
     where, _, _ = worst_of(row_named(rows, "noise"), values["noise"])
@@ -417,9 +424,30 @@ def spectrum(run, corners):
 
 
 def model_figures(run, corners):
-    """The model bench's printed figures at each corner, from its command.log."""
-    names = [name for name, _, _ in MODEL_FIGURES]
-    return {corner: printed_figures(run / "spec" / MODEL / corner / "command.log", names) for corner in corners}
+    """The model bench's printed figures at each corner, from its command.log, with the settle
+    bench's settling time of the same corner and the agreement between the two."""
+    names = [name for name, _, _ in MODEL_FIGURES if name not in TRANSISTOR_FIGURES]
+    figures = {}
+    for corner in corners:
+        found = printed_figures(run / "spec" / MODEL / corner / "command.log", names)
+        transistors = post_figures(run / "spec" / "settle" / corner, ["settle_ns"])["settle_ns"]
+        found["transistor_settle_ns"] = transistors
+        found["agree_pct"] = abs(found["settle_ns"] - transistors) / transistors * 100
+        figures[corner] = found
+    return figures
+
+
+def views(run, views_run, corners):
+    """Noise and dynamic range of both modes at each corner, from the run on the extracted core
+    and from a run of the same benches on the schematics."""
+    table = {}
+    for view, folder in (("extracted", run), ("schematic", views_run)):
+        for corner in corners:
+            for mode in ("", "_fast"):
+                noise = post_figures(folder / "spec" / f"noise{mode}" / corner, ["vin_uv"])["vin_uv"]
+                model = printed_figures(folder / "spec" / f"{MODEL}{mode}" / corner / "command.log", ["dr_db"])
+                table[view, corner, mode] = (noise, model["dr_db"])
+    return table
 
 
 def save(figure, path, name):
@@ -525,7 +553,7 @@ def corner_table(corners):
 
 
 def include_text(name, folder, corners, table, corner_rows, sources, offset_data, noise_data, settle_corners,
-                 with_model, model=None, fast=((), ())):
+                 with_model, model=None, fast_rows=(), view_data=None, views_name=None):
     mark = f"{SETTLED_AT * 1e9:.0f} ns"
     if len(settle_corners) == 1:
         corners_text = f"{TYPICAL}, which is also the corner with the largest error at {mark}"
@@ -554,12 +582,11 @@ def include_text(name, folder, corners, table, corner_rows, sources, offset_data
     lines += ["The rows that are judged at every corner, with their value at each:", ""]
     lines += list_table(["Characteristic", "Limit", *(corner["name"] for corner in corners)], corner_rows,
                         widths=[40, 12] + [9] * len(corners))
-    fast_names, fast_rows = fast
     if fast_rows:
-        lines += ["The rows of the 4 MS/s mode, which are the project's own and judged at "
-                  f"{phrase(list(fast_names))}, with their value at each:", ""]
-        lines += list_table(["Characteristic", "Limit", *fast_names], fast_rows,
-                            widths=[40, 12] + [9] * len(fast_names))
+        lines += ["The rows of the 4 MS/s mode and the mode change, which are the project's own and judged "
+                  "at every corner, with their value at each:", ""]
+        lines += list_table(["Characteristic", "Limit", *(corner["name"] for corner in corners)], fast_rows,
+                            widths=[40, 12] + [9] * len(corners))
     missed = [row["characteristic"] for row in table if row["status"].startswith("missed")]
     if missed:
         lines += ["These rows miss their limit in this run: " + "; ".join(missed) + ".", ""]
@@ -587,12 +614,45 @@ def include_text(name, folder, corners, table, corner_rows, sources, offset_data
               "The capacitances are those measured in the same runs.", ""]
     lines += list_table(["Term"] + titles, rows, widths=[60] + [20] * len(columns))
 
+    lines += [".. part: views", ""]
+    if view_data:
+        view_data, noise_limit, dr_limit = view_data
+        names = [corner["name"] for corner in corners]
+        rows = []
+        for corner in names:
+            cells = [corner]
+            for index, form in ((0, "{:.2f}"), (1, "{:.2f}")):
+                for mode in ("", "_fast"):
+                    cells += [form.format(view_data[view, corner, mode][index]) for view in ("extracted", "schematic")]
+            rows.append(cells)
+        header = ["Corner", "Noise, 2 MS/s, extracted (uV)", "schematic", "Noise, 4 MS/s, extracted (uV)",
+                  "schematic", "DR, 2 MS/s, extracted (dB)", "schematic", "DR, 4 MS/s, extracted (dB)", "schematic"]
+        lines += [f"Noise and dynamic range of both modes on both views: the extracted core from {name}, "
+                  f"and the schematics of the core's blocks from {views_name}. The bias generator and the "
+                  "sampler are schematics in both.", ""]
+        lines += list_table(header, rows, widths=[10] + [11] * 8)
+        for index, label, limit, kind, unit in ((0, "noise", noise_limit, "max", "uV"),
+                                                 (1, "dynamic range", dr_limit, "min", "dB")):
+            for mode, mode_name in (("", "2 MS/s"), ("_fast", "4 MS/s")):
+                entries = [(view_data[view, corner, mode][index], view, corner)
+                           for view in ("extracted", "schematic") for corner in names]
+                value, view, corner = (max if kind == "max" else min)(entries)
+                margin = limit - value if kind == "max" else value - limit
+                lines += [f"- The worst {label} of the {mode_name} mode is {value:.2f} {unit}, on the {view} view "
+                          f"at {corner}, {margin:.2f} {unit} inside the limit of {limit:g} {unit}."]
+        lines += [""]
+    else:
+        lines += ["The table of both views is left out, because this include was generated without a run of "
+                  "``make views``.", ""]
+
     lines += [".. part: model", ""]
     if with_model:
         columns = list(model)
         rows = [[text] + [form.format(model[corner][key]) for corner in columns] for key, text, form in MODEL_FIGURES]
         lines += [f"The model's figures and the parameters that its block runs gave, at each corner, from {name}. "
-                  f"The agreement is judged at {TYPICAL} only.", ""]
+                  "The transistors' settling is that of the settle testbench at the same corner in the same run, "
+                  f"and the agreement is judged at {TYPICAL} only, where the model bench runs the settle "
+                  "testbench itself.", ""]
         lines += list_table(["Figure"] + columns, rows, widths=[40] + [12] * len(columns))
         lines += [".. figure:: model_spectrum.png", "",
                   f"   The model's {SPECTRUM_POINTS}-point output spectrum at {SPECTRUM_CORNER}, the power of each "
@@ -610,6 +670,10 @@ def main():
     parser.add_argument("--no-model", action="store_true", help="leave out the model's rows and spectrum")
     parser.add_argument("--run", dest="name", help="name of the run in the documents, e.g. 'the clean-clone CI run "
                                                    "of commit bb02bb5'")
+    parser.add_argument("--views", metavar="VIEWS_FOLDER", help="run folder of `make views`, the noise and model "
+                                                               "benches of both modes on the schematics")
+    parser.add_argument("--views-run", dest="views_name", default="a run of ``make views``",
+                        help="name of the views run in the documents")
     arguments = parser.parse_args()
     run = Path(arguments.folder)
     if not run.is_dir():
@@ -625,6 +689,12 @@ def main():
     if with_model:
         frequency, power = spectrum(run, [corner["name"] for corner in corners])
         model = model_figures(run, [corner["name"] for corner in corners])
+    view_data = None
+    if arguments.views:
+        if not with_model:
+            raise RunError("the table of both views needs the model's rows")
+        view_data = (views(run, Path(arguments.views), [corner["name"] for corner in corners]),
+                     row_named(rows, "noise")["max"], row_named(rows, "dynamic_range")["min"])
     name = run_name(run, arguments.name)
     table, sources = characteristics(run, rows, corners, values)
     offset_data = offset(run, rows, values)
@@ -648,11 +718,12 @@ def main():
     elif PNG["spectrum"].exists():
         PNG["spectrum"].unlink()
         print(f"removed {PNG['spectrum'].relative_to(ROOT)}, which no longer matches the run")
-    corner_rows = by_corner(rows, [corner["name"] for corner in corners], values)
-    fast_names = row_named(rows, FAST_ROW)["corners"]
-    fast_rows = by_corner(rows, fast_names, values)
+    names = [corner["name"] for corner in corners]
+    corner_rows = by_corner([row for row in rows if not fast_row(row)], names, values)
+    fast_rows = by_corner([row for row in rows if fast_row(row)], names, values)
     INCLUDE.write_text(include_text(name, arguments.folder, corners, table, corner_rows, sources, offset_data, noise_data,
-                                    list(settle), with_model, model, (fast_names, fast_rows)) + "\n")
+                                    list(settle), with_model, model, fast_rows, view_data, arguments.views_name)
+                       + "\n")
 
     for path in [INCLUDE, *(path for path in PNG.values() if path.exists())]:
         print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
