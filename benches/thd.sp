@@ -4,7 +4,7 @@ notaboost thd: 2 Vpp differential coherent tone, 7 cycles in 64 samples after 6 
 
 .control
 save adcp adcn p2
-tran 0.2n 35100n 0 5n
+tran 0.2n 35100n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(adcp) v(adcn) v(p2)

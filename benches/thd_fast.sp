@@ -4,7 +4,7 @@ notaboost thd_fast: 2 Vpp differential coherent tone, 7 cycles in 64 samples aft
 
 .control
 save adcp adcn p2
-tran 0.2n 17600n 0 5n
+tran 0.2n 17600n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata thd_fast.dat v(adcp) v(adcn) v(p2)
