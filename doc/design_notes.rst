@@ -552,3 +552,112 @@ tie band now sits between the two top-source rows. The extraction then showed -0
 tt against -0.017 mV on the schematic: the lower pair row's fnn drain line ran 0.7 um under the
 upper row's inp gate line (9.4 fF against 6.5 fF for fnp to inn). A 1.2 um gap between the rows
 brought it to 7.2 fF and the offset to -0.038 mV (``signoff sim ... settle --corner tt``).
+
+Bottom plates in the held phases
+--------------------------------
+
+In the held amplification phase the bottom plates of Cs (bp, bn) have no DC path, since Sbb only
+joins them to each other, so the held fixture's 1 Gohm node shunt pulled them to 0 V. Sbb, which
+sits inside the amplification loop, was then held with its NMOS at the full supply and its PMOS
+off. The first repair held them at the input common mode through a law like that of the summing
+nodes, and every loop bench and the noise bench then failed its operating-point check by 72 to
+164 mV (``signoff sim`` of the twelve held-phase decks at the five corners, out folder screen1, on
+the schematic for the loop benches and the extracted core for noise). The clocked circuit does
+not leave the bottom plates at the sampled common mode. When Sin opens and Sbb closes, the
+channel charge of the two switches lands on a node whose only capacitance to ground is the
+bottom-plate parasitic in series with the floating top plate, and the plates settle 70 to 160 mV
+higher (1.575 V at ss_hot to 1.662 V at ff_cold in the noise bench). The law now takes its level,
+vbottom, from the end of the last amplification phase of the same deck's transient, and is off in
+the sampling phase, where Sin drives the plates. bp and bn are among the nodes that the check
+compares. In the second screen (out folder screen2, same decks and corners) all 60 runs
+converged without the transient fall-back and the largest difference was 4.41 mV (noise at
+ff_cold). The model's sampler deck holds the plates at 1.5 V, because it has no transient of its
+own; at tt its series resistance reads 111.4 ohm there against 114.3 ohm at the clocked 1.611 V,
+and against 96.1 ohm with the plates at 0 V before.
+
+Verification time
+-----------------
+
+CI took 70.8 minutes at the landing of the 4 MS/s mode, and the runs of the 4 MS/s rows at ss_cold
+would have added about 4 more (the review's run times of those benches at tt, eight at a time, over
+8 cores). Each cut below was
+run at the corner where the figure it touches has the least margin, before and after, with
+``signoff sim`` and eight runs at a time on 8 cores; the times are the wall time of that run. A
+figure is taken as unmoved when it stays within the spread that the same bench shows over step
+limits that all resolve it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 18 18 12
+
+   * - Cut
+     - Figure, corner
+     - Before
+     - After
+     - Time of a run
+   * - held-phase check transient of six periods instead of ten at a 5 ns step limit instead of
+       0.2 ns, its remaining drift bounded from the last three periods
+     - opcheck_mv of loop_boostn, tt
+     - 1.77 mV
+     - 1.75 mV
+     - 136 to 79 s
+   * - the same, with the bottom-plate law
+     - pm_amplification, ff_cold; noise, ff_hot; noise_fast, ff_hot
+     - 90.67 deg; 77.19 uV; 79.11 uV
+     - 90.80 deg; 77.28 uV; 79.22 uV
+     - noise 506 to 224 s, at tt
+   * - thd at a 2 ns step limit instead of 1 ns
+     - thd, ff_cold; thd, tt
+     - -85.43 dBc; -112.43 dBc
+     - -85.38 dBc; -112.63 dBc
+     - 963 to 797 s
+   * - startup at a 5 ns step limit instead of 1 ns, its reference sample 5 us after the early
+       one instead of 10 us
+     - startup, ff_hot; startup_fast, ff_hot
+     - 0.00019 %; not run
+     - 0.00057 %; 0.00002 %
+     - 561 to 224 s; 814 s at tt to 410 s
+   * - mode_change at a 2 ns step limit instead of 0.5 ns
+     - mode_change, ss_hot
+     - 0.002898 %
+     - 0.002842 %
+     - 748 to 470 s
+   * - the model's own settle run made only at tt, where the agreement is judged
+     - model_agreement, tt; dynamic_range, tt
+     - 1.81 %; 68.45 dB
+     - 1.43 %; 68.44 dB
+     - 1002 to 572 s at tt
+
+The opcheck and the phase margins come from the operating point and the small-signal runs, which
+the shorter transient does not touch; the margins and the noise moved only with the bottom-plate
+law. The thd figure at ff_cold read -85.36, -85.43 and -85.45 dBc at step limits of 0.5, 1 and 2 ns,
+and -85.38 dBc at 2 ns once the decks shared one body, whose clock edges fall on instants computed
+from the period, so it resolves to about 0.1 dB. The start-up
+samples after the 20th scatter by about 5 uV around their mean at any step limit (sample 20
+against samples 24, 30, 36 and 40 gave 0.00031, 0.00027, 0.00020 and 0.00019 % at ff_hot), so the
+start-up figure resolves no better than about 0.0005 %, fifty times below its limit. The agreement
+moved with the model's series resistance, which the bottom-plate law raised from 96.1 to 111.4 ohm.
+
+Cuts that were tried and not kept:
+
+- Held operating points straight to source stepping (``gminsteps=0``). Both kinds of gmin
+  stepping fail on the held stage before source stepping converges, and skipping them made each
+  solve 2.6 times faster with the same operating point to 10 nV. Six of the 60 held-phase runs
+  then fell back on the transient method in the sampling phase at ff_cold and ff_hot.
+- Two periods of thd warm-up instead of six. At 2 MS/s the figure moved by 0.02 dB at ff_cold,
+  but in the 4 MS/s mode at ff_cold the output common mode starts 65 mV above its clocked level
+  and the record drifted by 25.3 mV against the 10 mV that the bench allows.
+- thd at a 5 ns step limit, which took 722 s against 797 s at 2 ns. At ff_cold it read
+  -85.30 dBc, 0.06 dB from the 0.5 ns figure, but at tt -110.39 dBc against -112.43 and
+  -112.63 dBc at 1 and 2 ns.
+- mode_change at a 5 ns step limit, 321 s against 470 s at 2 ns. The worst error at ss_hot read
+  0.002474 % against 0.002898 and 0.002842 % at 0.5 and 2 ns.
+- settle at a 1 ns step limit. The stretch error at ss_hot read 0.008577, 0.008557 and 0.008475 %
+  at 0.25, 0.5 and 1 ns, so 1 ns moves the row with the least margin by ten times the spread of
+  the finer steps, and settle keeps 0.5 ns.
+
+The planted stuck booster now aims at dc_gain, where the stage reads 41.6 to 44.4 dB at the five
+corners, instead of the start-up row, whose five runs were the longest of the planted faults. The
+start-up bench's guard against a stuck stage is tested on synthetic records in tests/test_startup.py.
+The crossed booster keeps function_tt: dc_gain gives no value under it, because the DC law can no
+longer place the outputs, and a missing value is no catch.
