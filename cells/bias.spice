@@ -76,8 +76,8 @@ xcfm vbcm vss cap_cmim w=18.26u l=18.26u
 * level of vbp and the added fingers at the same veff of 0.5 V. There is no filter resistor: the
 * 30 uA slews the line off vdd and the diode's 8 kohm settles it with the gates, so it comes within
 * 5 mV of its level 200 ns (ss_cold) to 245 ns (ss_hot) after fast rises, inside one fast period.
-* 60 uA brought that to 150 ns, but the stage's held operating point at ss_cold then failed in
-* the booster loop bench. Noise and kick on the line are common to both sides, as on vbp.
+* 60 uA brought that to 118 to 143 ns, but the noise bench then lost its sampling-phase operating
+* point at ss_cold. Noise and kick on the line are common to both sides, as on vbp.
 * The mirror current is steered, never switched off, so the running vbn line sees no change of
 * gate charge when the mode changes; in the 2 MS/s mode it costs 30 uA of supply.
 xnpf mpf vbn vss vss sg13_hv_nmos w=15.9u l=6u ng=3

@@ -490,6 +490,22 @@ schematic with the drawn capacitance):
    It reached 59.1 and 56.3 degrees of common-mode margin, and five of the held-phase decks failed
    at ss_cold.
 
+Cut 2 was rebuilt and screened again after the held-phase fixture got its 1 Gohm shunt
+(commit 5082b56, ``signoff sim`` at the five corners, loop benches on the schematic with the drawn
+capacitance of the landed core, noise, dcgain and settle with ``--schematic`` because the core was
+not redrawn). Its tail is 25 uA in 20 unit fingers, each input device 12.5 uA in 8u/0.5u at gm/Id
+16, each folding source 20 uA fixed and 7.5 uA steered, and each comparator pair 4u/1u on a 5 uA
+tail. It crosses at 67.65 to 106.8 MHz in both modes (ff_hot and ff_cold), with at least 72.5
+degrees of margin and 58.5 degrees in the common-mode loop. On the schematic it meets the DC gain
+(120.4 dB at ff_cold in the fast mode), headroom (115.6 mV at ss_hot, set by the main cascodes),
+settling (0.0036 % at 115 ns at ss_hot in the fast mode) and supply current (1.097 mA, and
+1.995 mA in the fast mode, at tt). Three held-phase runs failed at ss_cold in the 2 MS/s mode, all
+in the amplification phase (loop_boostn, loop_cm and noise), and loop_boostn_fast at ff_cold
+stopped because the bottom plates still stepped 0.22 mV a period at the end of the check
+transient. The earlier cut 2 had more common-mode margin (65.3 degrees at ff_cold). Its
+comparator pair was not recorded, and with 2u/1u pairs the rebuilt cut reaches 66.8 degrees at
+ss_cold.
+
 boostp therefore keeps the cut of the landed 2 MS/s stage. It crosses below the 60 MHz that the
 plan set as the booster window's floor, but above the closed-loop bandwidth (about 15 MHz in the
 fast mode at ss_hot) and far below the folding pole, so its doublet settles faster than the main
@@ -512,6 +528,20 @@ fixture converged all 60 runs. The shunt is a conductance of the matrix with no 
 and it loads nodes whose impedance at the loop crossovers is a few kohm, so the margins and the
 noise are those of the circuit; the held operating points stay within 4.4 mV of the transient.
 
+At ss_cold in the 2 MS/s mode, the amplification-phase operating point converges only by source
+stepping, after gmin stepping fails, in every deck that holds that phase and with every boostp
+tried, the landed one included. Whether source stepping finishes depends on the exact sizes and
+on the solution that the solve starts from. With cut 2 in loop_cm, the held ``op`` converged and both
+``ac`` runs after it, which solve the same dc problem again, fell back on the transient method.
+With 2u/1u comparator pairs and folding sources 3.75 uA above the tail, the ``op`` fell back and
+both ``ac`` runs converged.
+Four variants of cut 2 (2u/1u comparator pairs, folding margins of 3.75 and 5 uA) each lost
+between one and five of the six 2 MS/s decks at ss_cold, with no trend in the sizing. Where the
+solve falls back, it places the outputs at 2.69 V, vctl at -0.54 V and the bottom plates at
+3.87 V, so the check is right to refuse it. A boostp that passed this screen would pass by
+chance. The booster window must wait for an amplification-phase operating point that converges
+without source stepping.
+
 Switched bias lines of the fast mode
 ------------------------------------
 
@@ -520,10 +550,19 @@ as it was sized. In the first cut the 30 uA diode of vbpf had no help from the l
 vbnf came through a 33 kohm filter, which left vbnf 31 mV low one fast period after fast rose at
 ss_cold. The sources then ran ahead of the sinks, and the output common mode went to 1.82 to
 1.88 V in the conversion of the change. The vbnf filter is now 6 kohm (about 9 ns with the added
-sink gates). A 60 uA diode brought vbpf within 5 mV of its level in 120 to 150 ns, but broke the
-held operating points at ss_cold (see "Boosters after the cascodes doubled"), so the diode stays at
-30 uA, which takes 200 to 245 ns and meets the mode-change row with the 6 kohm filter (0.00197 %
-at ss_cold, ``signoff sim ... mode_change --corner ss_cold`` on the extracted core).
+sink gates). The diode stays at 30 uA, which takes 200 to 245 ns and meets the mode-change row with
+the 6 kohm filter (0.00197 % at ss_cold, ``signoff sim ... mode_change --corner ss_cold`` on the
+extracted core).
+
+A 60 uA diode was tried again with the held-phase fixture's 1 Gohm shunt and the landed boostp
+(``signoff sim ... mode_change --corner ss_cold,ss_hot`` on the extracted core, with the time to
+5 mV taken from the bench's waveforms against the same instant six fast periods later). It brings
+vbpf within 5 mV in 118 ns at ss_cold and 143 ns at ss_hot, against 199 and 241 ns at 30 uA, and
+the mode change stays far inside its row (0.0051 % at ss_cold and 0.0010 % at ss_hot, against
+0.0020 and 0.0029 %). The noise deck on the extracted core then loses its sampling-phase operating
+point at ss_cold in both modes, with the outputs found at 0.04 and 0.08 V. Every other held-phase
+deck converges at ss_cold and ff_cold. At 30 uA the mode change is already more than eight times
+inside its row, so the faster line is not worth a failed run.
 
 With the gates of the fast replica's cascodes on vbcp and vbcn directly, their channel charge, which
 comes and goes with the mode, moved vbcn by 157 mV, nlev by 115 mV and vbcp by 79 mV at ss_hot. Each
