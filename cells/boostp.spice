@@ -5,8 +5,8 @@
 xmn0 ibp ibp vss vss sg13_hv_nmos w=16u l=4u ng=8
 * 1.25 uA into the pmos stack, one unit finger of xmn0
 xmn1 cp ibp vss vss sg13_hv_nmos w=2u l=4u ng=1
-* cascode gate diode at a third of the xmp7/8 density (veff 0.08 V), which lifts the folding nodes
-* 0.07 V for cascode margin
+* cascode gate diode at a fifth of the xmp7/8 density (veff 0.08 V), which lifts the folding
+* nodes 0.07 V for cascode margin
 xmp0 cp cp bp vdd sg13_hv_pmos w=3u l=0.5u ng=1
 * pmos mirror reference, one unit finger (2u/2u) of the folding sources at veff 0.25 V
 xmp1 bp bp vdd vdd sg13_hv_pmos w=2u l=2u ng=1
@@ -21,8 +21,9 @@ xmn3 stack cn vss vss sg13_hv_nmos w=0.5u l=11u ng=1
 * input pair
 * 10 uA tail of 8 unit fingers; long l limits its vds error against xmn0
 xmn4 tail ibp vss vss sg13_hv_nmos w=16u l=4u ng=8
-* 5 uA each at gm/Id 17 (weak inversion) for gm at low current, which sets the 70 to 110 MHz
-* unity-gain frequency over the corners with no compensation capacitor
+* 5 uA each at gm/Id 17 (weak inversion) for gm at low current. There is no compensation
+* capacitor, so the pmos cascode gates of the ota are the load, and since they doubled in width
+* for the fast mode the unity-gain frequency is 30 to 48 MHz over the corners
 xmn5 foldp spp tail vss sg13_hv_nmos w=4u l=0.5u ng=2
 xmn6 foldn spn tail vss sg13_hv_nmos w=4u l=0.5u ng=2
 
