@@ -15,9 +15,10 @@ from loops import CHECKED, MARKER, TRANSIENT_DATA, check_instants_ns
 
 # the dc law must place the outputs and vctl where the clocked circuit settles
 OP_TOLERANCE_V = 0.010
-# steps of a node from one period to the next below 0.2 mV are within the transient's resolution
-# at reltol 1e-4, so they are taken as they are and not extrapolated
-RESOLVED_STEP_V = 2e-4
+# A node's step from one period to the next is resolved to about 0.17 mV at reltol 1e-4, so the
+# ratio of two steps under 0.5 mV is mostly noise; such a step is taken as the drift to come, which
+# is a twentieth of the tolerance.
+RESOLVED_STEP_V = 5e-4
 
 
 def operating_points(path):
@@ -74,7 +75,10 @@ def require_operating_point(folder, phases):
     """Prints the operating-point check and stops the post script where it fails."""
     if not direct_operating_points(folder):
         raise SystemExit("a held-phase operating point fell back on the transient method")
-    error = operating_point_error(folder, phases)
+    try:
+        error = operating_point_error(folder, phases)
+    except MeasureError as failure:
+        raise SystemExit(f"operating-point check: {failure}") from None
     print(f"opcheck_mv = {error * 1e3:.3f}")
     if error > OP_TOLERANCE_V:
         raise SystemExit(f"operating point differs from the transient by {error * 1e3:.1f} mV")
