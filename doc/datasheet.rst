@@ -140,7 +140,7 @@ The clock period and fast change together at the start of a sampling phase. The 
 conversion after a change, in either direction, lies within 0.025 % of the same input's settled
 conversion in the new mode; the mode_change testbench places the change in p1 and in p2 at every
 corner. The rows of the 4 MS/s mode in the electrical characteristics are the project's own, each
-with the limit of its 2 MS/s row.
+with the limit and the corners of its 2 MS/s row.
 
 Power-up
 --------
@@ -150,9 +150,9 @@ must follow vdd. The p+ diffusions of the transmission-gate PMOS devices sit at 
 n-wells tied to vdd, and would be forward-biased while those pins stood above vdd. Ramping every
 one of them in proportion to vdd is allowed. The startup testbench ramps vdd, vcm, the inputs,
 iref and the clock levels together over 5 us with the clocks and full-scale steps running, and
-holds the 20th sample to the limit of the start-up row in the electrical characteristics. In the
-4 MS/s mode the sample held 10 us after the ramp starts (the 40th) is held against the one 10 us
-later.
+holds the 20th sample to the limit of the start-up row in the electrical characteristics, against
+the 30th. In the 4 MS/s mode the sample held 10 us after the ramp starts (the 40th) is held against
+the one 5 us later.
 
 Operation
 ---------
@@ -272,8 +272,8 @@ vdd through 1 ohm, load adcp and adcn with a 1 pF ``cap_cmim`` each, and feed ir
      - harmonics 2 to 9 of a 7-cycle tone in 64 samples held on the ADC capacitor, after 6
        periods of warm-up
    * - Start-up error
-     - difference between the 20th and the 40th sample after the start of the supply ramp, in
-       percent of the 40th
+     - difference between the 20th and the 30th sample after the start of the supply ramp, in
+       percent of the 30th
 
 Performance curves
 ------------------
@@ -323,12 +323,18 @@ at DC and adds four input-referred terms as a root sum of squares:
 
 Cin is measured at 1 MHz in the same run and is the input capacitance of the core alone, so the
 switch parasitics on the summing node are not counted in it. On the extracted core it comes out
-about a fifth lower than on the schematic core, for a reason not yet found, and the schematic's
-value would add about 0.8 uV at tt (Design notes, section "Operating points of the loop and noise
-benches"). Flicker noise below 1 kHz is not counted.
+about a fifth lower than on the schematic core, because the extracted devices carry no overlap and
+fringe capacitance of their own (Design notes, section "Input capacitance of the extracted core"),
+so the extracted figures lean to the low side. The table of both views below gives noise and
+dynamic range on the extracted core and on the schematics of the core's blocks, and the margin on
+the worse of the two. Flicker noise below 1 kHz is not counted.
 
 .. include:: datasheet_figures.rst
    :start-after: .. part: noise
+   :end-before: .. part: views
+
+.. include:: datasheet_figures.rst
+   :start-after: .. part: views
    :end-before: .. part: model
 
 Model
@@ -344,8 +350,8 @@ Gaussian record.
 
 The model bench simulates at each corner the blocks that set the parameters (the extracted core
 with its bias generator, the sampling network, the DC transfer curve, both booster loops and the
-noise testbench), then runs the model, and runs the settle testbench on the same corner for the
-agreement. Its dynamic range is the ratio of a full-scale tone to the noise in a 4096-point record,
+noise testbench), then runs the model, and at tt, where the agreement is judged, the settle
+testbench. Its dynamic range is the ratio of a full-scale tone to the noise in a 4096-point record,
 with DC and harmonics 2 to 9 left out, and must be at least 66 dB at every corner. Its settling
 time to 0.025 % for the settle testbench's step must lie within 10 % of the transistors' at tt.
 
@@ -357,8 +363,8 @@ Layout
 
 .. figure:: core_layout.png
 
-   The drawn core, 75.5 x 257.1 um, pictured by layout/png.py from build/gds/core.gds. The
-   picture was committed with commit e9196ca, whose layout/core.py draws the same geometry as the
+   The drawn core, 75.5 x 303.0 um, pictured by layout/png.py from build/gds/core.gds. The
+   picture was committed with commit 660288b, whose layout/core.py draws the same geometry as the
    present one. Drawn layout, not a simulation result.
 
 The core is drawn by a KLayout script that places the PDK's PCells and wires them. The input pair

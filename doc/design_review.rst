@@ -8,7 +8,9 @@ bench or run that covers it. Cases 12 and 13 came from a second reading of the p
 specification, and cases 14 to 18 from a review of the first cut, whose reviewer probed its
 operating points at every corner. Cases 19 to 22 came from a reading of the drawn core, its
 benches and the model, and cases 23 to 27 from a reading of the fast-mode plan against the landed
-cells and the kit's model parameters.
+cells and the kit's model parameters. Cases 28 to 32 came from a review of the landed fast mode,
+whose reviewer probed its suspects with short runs on the schematic and measured the time of every
+bench at tt.
 
 Where a cover names a bench, it is a bench of ``signoff/notaboost.toml`` and is judged at every
 corner of that configuration unless its row names fewer.
@@ -67,13 +69,14 @@ corner of that configuration unless its row names fewer.
      - Both main loops are opened between the summing nodes and the ota input pins.
      - loop_amp, loop_samp
    * - 6
-     - Sample 20 against sample 40 of the same run reads 0 % when the stage is stuck.
+     - Sample 20 against a later sample of the same run reads 0 % when the stage is stuck.
      - medium
-     - The startup bench first requires sample 40 to show a working stage (gain 3.98 to 4.02
-       from samples 39 and 40, output common mode within 50 mV of vcm) and otherwise reports
-       sample 20 against four times its input.
-     - startup (``working``, ``gain_late``, ``cm_error_late_mv``), and the planted fault
-       tests/faults/boostn_stuck.patch, whose booster common-mode loop turns positive
+     - The startup bench first requires its reference sample (the 30th, 5 us after the 20th) to
+       show a working stage (gain 3.98 to 4.02 from it and the sample before, output common mode
+       within 50 mV of vcm) and otherwise reports sample 20 against four times its input.
+     - startup (``working``, ``gain_late``, ``cm_error_late_mv``); tests/test_startup.py, whose
+       synthetic stuck record must fail; the planted fault tests/faults/boostn_stuck.patch, whose
+       booster common-mode loop turns positive, is caught by dc_gain
    * - 7
      - The slewing budget ignored the ADC capacitor starting at the opposite full scale.
      - medium
@@ -242,4 +245,48 @@ corner of that configuration unless its row names fewer.
        the closed-loop bandwidth, with 77 to 80 degrees; the window stays listed as not met.
        Every 2 MS/s row runs again on the changed stage.
      - loop_boostn and loop_boostp in both modes, with the drawn capacitance; signoff/pending
-
+   * - 28
+     - In the held amplification phase the bottom plates of Cs have no DC path, so the held
+       fixture's node shunt pulled them to 0 V, and Sbb, which sits inside the amplification loop,
+       was held with its PMOS off in every p2 ac and noise run, while the operating-point check
+       compared only the outputs and vctl.
+     - low
+     - A DC law holds the bottom plates, in the amplification phase only, at the level that the
+       same deck's transient reaches at the end of that phase, 70 to 160 mV above the input
+       common mode because of the switches' channel charge. bp and bn join the check.
+     - loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm and noise in both modes
+       (``opcheck_mv``)
+   * - 29
+     - The 4 MS/s rows skipped ss_cold, the worst corner of three 2 MS/s rows, with a written
+       reason that said the other corners bound them.
+     - low
+     - Every 4 MS/s row runs at the corners of its 2 MS/s row, mismatch at tt.
+     - every row of the 4 MS/s mode in signoff/notaboost.toml
+   * - 30
+     - The extraction drops the devices' overlap and fringe capacitance, so the extracted core
+       flatters the noise and dynamic-range rows against the schematic.
+     - medium
+     - The datasheet gives noise and dynamic range of both modes on both views at every corner,
+       with the margin on the worse one.
+     - noise, noise_fast, model and model_fast in CI on the extraction, and on the schematics
+       by ``make views``
+   * - 31
+     - boostp crosses at 30 to 48 MHz, below the 60 MHz floor of the booster window, and the
+       resized cuts were rejected before the 1 Gohm fixture shunt that later made every held run
+       converge.
+     - low
+     - Cut 2 and the 60 uA vbpf diode were screened again with the present fixture. Cut 2 meets
+       the window (67.7 to 106.8 MHz) and every other row but loses held operating points at
+       ss_cold, where the amplification phase converges only by source stepping for every boostp
+       tried; the diode loses the noise bench's sampling-phase operating point at ss_cold. Both
+       are rejected, and the window stays listed as not met.
+     - loop_boostp and loop_boostp_fast (``fc_p2_mhz``); signoff/pending
+   * - 32
+     - CI took 70.8 minutes on 8 cores, most of it in thd, the model, start-up and the held-phase
+       decks, whose 5 us transient at a 0.2 ns step only checks the held operating point.
+     - medium
+     - Cheaper runs with every row, corner, sample and planted fault kept: a six-period check
+       transient at a 5 ns step whose remaining drift is bounded, thd and mode_change at 2 ns,
+       start-up at 5 ns with a reference sample 5 us after the early one, the model's own settle
+       run only at tt, and the stuck booster aimed at dc_gain.
+     - the time of the clean-clone CI run, in the README

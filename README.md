@@ -77,9 +77,8 @@ capacitance. The last row of the first table is the project's own, not the speci
 | model settling time to 0.025% against the transistors | at most 10 | 1.81 | % | tt | 1.81 | 1.81 | met on the schematic |
 | least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 115.6 | mV | ss_hot | 115.6 | 320.5 | met on the schematic |
 
-The 4 MS/s mode, with `fast` high, is judged by rows of the project's own, each with the limit of its
-2 MS/s row, at tt, ss_hot, ff_cold and ff_hot, with mismatch at tt; the mode change is judged at
-every corner.
+The 4 MS/s mode, with `fast` high, is judged by rows of the project's own, each with the limit and the
+corners of its 2 MS/s row, with mismatch at tt; the mode change is judged at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -184,8 +183,8 @@ resistance in series with Cs, the second pole, the booster doublets, the ADC cap
 the previous sample, and the noise as kT/C plus the .noise terms. Its tests compare it with the
 closed forms of single-pole, two-pole, doublet and slew-limited settling. The model bench,
 benches/model.py, simulates the blocks that set its parameters at each corner, runs it on a
-4096-point record for the dynamic range, and compares its settling time with the transistors' own
-settle run.
+4096-point record for the dynamic range, and at tt, where the agreement is judged, compares its
+settling time with the transistors' own settle run.
 
 | Bench | What it runs | View of the core |
 |---|---|---|
@@ -193,14 +192,22 @@ settle run.
 | thd | a coherent 2 Vpp tone through the clocked stage | extracted |
 | dcgain | DC sweep of the output level under the DC law of the capacitive nodes | extracted |
 | noise | kT/C of Cs and Cf and .noise in both held phases, with the main loop cut outside the core | extracted |
-| startup | a supply ramp, then the 20th sample | extracted |
-| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and settle | extracted core; booster loops on the schematic with the drawn capacitance |
+| startup | a supply ramp, then the 20th sample against the 30th | extracted |
+| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and at tt settle | extracted core; booster loops on the schematic with the drawn capacitance |
 | headroom | vds - vdsat of the cascodes, booster outputs and booster tails at -1, 0 and +1 V | schematic |
 | loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic with the drawn capacitance |
 | mode_change | four changes of `fast`, both directions, in p1 and in p2, with full-scale steps | extracted |
 
 Every bench but mode_change has a twin with the suffix _fast, which runs it with `fast` high and,
-where the stage is clocked, with the 250 ns clocks.
+where the stage is clocked, with the 250 ns clocks. The twins of settle, thd and startup include
+one body with their 2 MS/s decks and differ only in the mode pin, the clocks and the length.
+
+The benches that hold one phase at DC (the loop benches, noise and the model's block runs) give
+the capacitive-only nodes a DC law: Cf shorted, vctl at its refresh level, and the bottom plates
+of Cs at the level that the clocked circuit leaves them. Each first runs six clock periods from the
+held amplification phase and fails where a held operating point lies more than 10 mV from the
+clocked circuit's periodic state, the last period plus a bound on the drift still to come, or
+fell back on ngspice's transient method.
 
 The benches that instantiate the core whole get its extraction (capacitances, from signoff's
 extraction of build/gds/core.gds); headroom and the loop benches reach inside the core and use
@@ -219,7 +226,7 @@ signed off. There are two configurations:
 
 | Configuration | What it judges |
 |---|---|
-| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, at tt, ss_hot, ff_cold and ff_hot with the limits of the 2 MS/s rows, and the mode change at every corner; the planted boostn faults, the fast-line pull-up of the wrong polarity, and two aimed at the model: the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
+| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, with the limits and corners of the 2 MS/s rows, and the mode change at every corner; the planted faults, each aimed at the shortest row that catches it: the crossed booster (function_tt), the stuck booster (dc_gain), the fast-line pull-up of the wrong polarity (settling_fast), and two aimed at the model (model_agreement): the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
 
 What is not met yet is listed in signoff/pending, which CI prints.
@@ -236,8 +243,9 @@ lines. Their tests type out small layouts that must pass and fail each rule.
 | `make test` | tests of the measurement package and of the layout checks |
 | `make rules` | the layout checks on build/gds/core.gds |
 | `make check` | everything CI runs: layout, tests, layout checks, `signoff run` on every configuration, the pending list |
-| `make datasheet` | the tables and curves of doc/datasheet.rst from the run in build/signoff/notaboost (needs matplotlib) |
-| `make crossings` | each block's shortest bench at the six crossings of crossings/crossings.toml, outside CI; writes doc/crossings.rst |
+| `make views` | noise and the model of both modes at every corner on the schematics of the core's blocks, outside CI, into build/views |
+| `make datasheet` | the tables and curves of doc/datasheet.rst from the run in build/signoff/notaboost, and from build/views where `make views` has run (needs matplotlib) |
+| `make crossings` | each block's shortest bench of both modes at the six crossings of crossings/crossings.toml, and thd of both modes under mismatch at ff_cold and ff_hot, outside CI; writes doc/crossings.rst |
 
 CI runs `.ci/run`, which installs the Python packages it uses and calls `make check`. It needs
 ngspice, KLayout's Python module, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` on the path.
