@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +20,10 @@ THD_CORNERS = ["sf_hot", "sf_cold", "fs_hot", "fs_cold"]
 THD_MISMATCH = {"corners": ["ff_cold", "ff_hot"], "samples": 5}
 ROW = re.compile(r"^row (\w+), (.+?): (.+?) \((.+?)\) at (\w+(?: sample \d+)?)")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)")
-JOBS = os.cpu_count() or 1
+# each signoff sim runs two simulations at a time, and as many of them run together as the cores
+# allow, so that the long runs of one corner do not leave the others idle
+JOBS = 2
+CALLS = max(1, (os.cpu_count() or 1) // JOBS)
 
 
 def run(benches, corner, config=CONFIG, samples=0, wanted=None):
@@ -45,11 +49,12 @@ def run(benches, corner, config=CONFIG, samples=0, wanted=None):
 
 def main():
     benches = [bench + mode for mode in MODES for bench in BENCHES]
-    rows = [row for corner in CORNERS for row in run(benches, corner)]
-    rows += [row for corner in THD_CORNERS for row in run(["thd", "thd_fast"], corner, wanted={"thd", "thd_fast"})]
-    rows += [row for corner in THD_MISMATCH["corners"]
-             for row in run(["thd", "thd_fast"], corner, "signoff/notaboost.toml", THD_MISMATCH["samples"],
-                            wanted={"thd_mismatch", "thd_fast_mismatch", "thd", "thd_fast"})]
+    calls = [(benches, corner) for corner in CORNERS]
+    calls += [(["thd", "thd_fast"], corner, CONFIG, 0, {"thd", "thd_fast"}) for corner in THD_CORNERS]
+    calls += [(["thd", "thd_fast"], corner, "signoff/notaboost.toml", THD_MISMATCH["samples"],
+               {"thd_mismatch", "thd_fast_mismatch", "thd", "thd_fast"}) for corner in THD_MISMATCH["corners"]]
+    with ThreadPoolExecutor(max_workers=CALLS) as pool:
+        rows = [row for rows in pool.map(lambda call: run(*call), calls) for row in rows]
     rows.sort(key=lambda row: (row[0], row[1]))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
