@@ -28,7 +28,7 @@ CALLS = max(1, (os.cpu_count() or 1) // JOBS)
 
 def run(benches, corner, config=CONFIG, samples=0, wanted=None):
     """Rows of one signoff sim of some benches at one corner, each row with signoff's own status."""
-    out = ROOT / "build" / "crossings" / f"{corner}-{samples}-{benches[0]}"
+    out = ROOT / "build" / "crossings" / f"{corner}-{samples}-{'-'.join(benches[:2])}"
     result = subprocess.run(["signoff", "sim", config, *benches, "--corner", corner, "--samples", str(samples),
                              "-j", str(JOBS), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     lines = result.stdout.splitlines()
@@ -49,10 +49,11 @@ def run(benches, corner, config=CONFIG, samples=0, wanted=None):
 
 def main():
     benches = [bench + mode for mode in MODES for bench in BENCHES]
-    calls = [(benches, corner) for corner in CORNERS]
-    calls += [(["thd", "thd_fast"], corner, CONFIG, 0, {"thd", "thd_fast"}) for corner in THD_CORNERS]
-    calls += [(["thd", "thd_fast"], corner, "signoff/notaboost.toml", THD_MISMATCH["samples"],
-               {"thd_mismatch", "thd_fast_mismatch", "thd", "thd_fast"}) for corner in THD_MISMATCH["corners"]]
+    # the longest calls first: thd under mismatch, then the corners, then thd at the skewed ones
+    calls = [([thd], corner, "signoff/notaboost.toml", THD_MISMATCH["samples"], {thd, f"{thd}_mismatch"})
+             for thd in ("thd", "thd_fast") for corner in THD_MISMATCH["corners"]]
+    calls += [(benches, corner) for corner in CORNERS]
+    calls += [([thd], corner, CONFIG, 0, {thd}) for thd in ("thd", "thd_fast") for corner in THD_CORNERS]
     with ThreadPoolExecutor(max_workers=CALLS) as pool:
         rows = [row for rows in pool.map(lambda call: run(*call), calls) for row in rows]
     rows.sort(key=lambda row: (row[0], row[1]))
