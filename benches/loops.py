@@ -24,8 +24,8 @@ PERIOD_NS = 500
 PERIODS = 6
 PHASE_END_NS = {"p2": 243, "p1": 493}
 CHECKED_PERIODS = 3
-# a 5 ns step limit; the 0.2 ns limit that the inductors of an earlier dc law needed took three
-# times as long and moved no figure
+# a 5 ns step limit; the 0.2 ns limit that the inductors of an earlier dc law needed made the loop
+# benches 1.6 times as long and moved no figure
 TRANSIENT = f"tran 0.2n {PERIOD_NS * PERIODS}n 0 5n"
 TRANSIENT_DATA = "held_tran.dat"
 
