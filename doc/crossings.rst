@@ -1,11 +1,13 @@
 Crossings
 =========
 
-Written by crossings/run.py from ``make crossings`` on commit b5b27e7. Each block's
-shortest bench was run once at each crossing with ``signoff sim`` and no mismatch. The dcgain,
-noise, settle and startup benches simulate the extracted core with the schematics of the bias
-and the sampler; headroom and the loop benches, which reach inside the core, simulate its
-blocks' schematics.
+Written by crossings/run.py from ``make crossings`` on commit 7ed3269. Each block's
+shortest bench of both modes was run once at each crossing with ``signoff sim`` and no mismatch.
+The dcgain, noise, settle and startup benches simulate the extracted core with the schematics of
+the bias generator and the sampler; headroom and the loop benches, which reach inside the core,
+simulate its blocks' schematics with the drawn capacitance. thd and thd_fast ran at the four
+skewed crossings, and with five mismatch samples at ff_cold and ff_hot of the specification's
+corners, where their margin is smallest. Each status is signoff's own.
 
 .. list-table::
    :header-rows: 1
@@ -15,483 +17,983 @@ blocks' schematics.
      - Figure
      - Limit
      - Status
-   * - headroom
-     - ss_bcs_hot
-     - 259.4 mV
-     - at least 100
-     - met on the schematic
-   * - headroom
-     - ff_wcs_cold
-     - 218.8 mV
-     - at least 100
-     - met on the schematic
-   * - headroom
-     - sf_hot
-     - 199.6 mV
-     - at least 100
-     - met on the schematic
-   * - headroom
-     - sf_cold
-     - 267.7 mV
-     - at least 100
-     - met on the schematic
-   * - headroom
-     - fs_hot
-     - 201.1 mV
-     - at least 100
-     - met on the schematic
-   * - headroom
-     - fs_cold
-     - 263.9 mV
-     - at least 100
-     - met on the schematic
-   * - dc_gain
-     - ss_bcs_hot
-     - 122.1 dB
-     - at least 86
-     - met on the schematic
    * - dc_gain
      - ff_wcs_cold
-     - 130.01 dB
-     - at least 86
-     - met on the schematic
-   * - dc_gain
-     - sf_hot
-     - 126.14 dB
-     - at least 86
-     - met on the schematic
-   * - dc_gain
-     - sf_cold
-     - 127.04 dB
-     - at least 86
-     - met on the schematic
-   * - dc_gain
-     - fs_hot
-     - 126.14 dB
+     - 131.13 dB
      - at least 86
      - met on the schematic
    * - dc_gain
      - fs_cold
-     - 126.86 dB
+     - 128.21 dB
      - at least 86
      - met on the schematic
-   * - pm_amplification
-     - ss_bcs_hot
-     - 93.91 deg
-     - at least 60
-     - met on the schematic
-   * - pm_amplification
-     - ff_wcs_cold
-     - 91.33 deg
-     - at least 60
-     - met on the schematic
-   * - pm_amplification
-     - sf_hot
-     - 93.76 deg
-     - at least 60
-     - met on the schematic
-   * - pm_amplification
-     - sf_cold
-     - 92.83 deg
-     - at least 60
-     - met on the schematic
-   * - pm_amplification
+   * - dc_gain
      - fs_hot
-     - 93.27 deg
-     - at least 60
+     - 128.38 dB
+     - at least 86
      - met on the schematic
-   * - pm_amplification
-     - fs_cold
-     - 92.41 deg
-     - at least 60
-     - met on the schematic
-   * - pm_sampling
-     - ss_bcs_hot
-     - 76.6 deg
-     - at least 50
-     - met on the schematic
-   * - pm_sampling
-     - ff_wcs_cold
-     - 82.65 deg
-     - at least 50
-     - met on the schematic
-   * - pm_sampling
-     - sf_hot
-     - 78.12 deg
-     - at least 50
-     - met on the schematic
-   * - pm_sampling
+   * - dc_gain
      - sf_cold
-     - 78.91 deg
-     - at least 50
+     - 128.44 dB
+     - at least 86
      - met on the schematic
-   * - pm_sampling
-     - fs_hot
-     - 79.35 deg
-     - at least 50
-     - met on the schematic
-   * - pm_sampling
-     - fs_cold
-     - 80.19 deg
-     - at least 50
-     - met on the schematic
-   * - pm_boost_n
-     - ss_bcs_hot
-     - 77.39 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_n_cm
-     - ss_bcs_hot
-     - 72.96 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_n
-     - ff_wcs_cold
-     - 79.25 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_n_cm
-     - ff_wcs_cold
-     - 72.02 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_n
+   * - dc_gain
      - sf_hot
-     - 78.17 deg
-     - at least 55
+     - 128.47 dB
+     - at least 86
      - met on the schematic
-   * - pm_boost_n_cm
-     - sf_hot
-     - 73.25 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_n
-     - sf_cold
-     - 78.2 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_n_cm
-     - sf_cold
-     - 71.74 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_n
-     - fs_hot
-     - 78.71 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_n_cm
-     - fs_hot
-     - 73.21 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_n
-     - fs_cold
-     - 78.77 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_n_cm
-     - fs_cold
-     - 71.69 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_p
+   * - dc_gain
      - ss_bcs_hot
-     - 81.68 deg
-     - at least 55
+     - 124.82 dB
+     - at least 86
      - met on the schematic
-   * - pm_boost_p_cm
-     - ss_bcs_hot
-     - 76.29 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_p
+   * - dc_gain_fast
      - ff_wcs_cold
-     - 79.82 deg
-     - at least 55
+     - 128.97 dB
+     - at least 86
      - met on the schematic
-   * - pm_boost_p_cm
-     - ff_wcs_cold
-     - 73.49 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_p
-     - sf_hot
-     - 81.98 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_p_cm
-     - sf_hot
-     - 76.05 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_p
-     - sf_cold
-     - 80.19 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_p_cm
-     - sf_cold
-     - 74.8 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_p
-     - fs_hot
-     - 81.59 deg
-     - at least 55
-     - met on the schematic
-   * - pm_boost_p_cm
-     - fs_hot
-     - 75.48 deg
-     - at least 45
-     - met on the schematic
-   * - pm_boost_p
+   * - dc_gain_fast
      - fs_cold
-     - 79.72 deg
-     - at least 55
+     - 125.33 dB
+     - at least 86
      - met on the schematic
-   * - pm_boost_p_cm
-     - fs_cold
-     - 74.27 deg
-     - at least 45
-     - met on the schematic
-   * - pm_cmfb
-     - ss_bcs_hot
-     - 86.7 deg
-     - at least 45
-     - met on the schematic
-   * - pm_cmfb
-     - ff_wcs_cold
-     - 87.68 deg
-     - at least 45
-     - met on the schematic
-   * - pm_cmfb
-     - sf_hot
-     - 86.81 deg
-     - at least 45
-     - met on the schematic
-   * - pm_cmfb
-     - sf_cold
-     - 86.92 deg
-     - at least 45
-     - met on the schematic
-   * - pm_cmfb
+   * - dc_gain_fast
      - fs_hot
-     - 86.89 deg
-     - at least 45
+     - 125.09 dB
+     - at least 86
      - met on the schematic
-   * - pm_cmfb
-     - fs_cold
-     - 87.07 deg
-     - at least 45
-     - met on the schematic
-   * - noise
-     - ss_bcs_hot
-     - 77.31 uV
-     - at most 85
-     - met on the schematic
-   * - noise
-     - ff_wcs_cold
-     - 56.06 uV
-     - at most 85
-     - met on the schematic
-   * - noise
-     - sf_hot
-     - 72.95 uV
-     - at most 85
-     - met on the schematic
-   * - noise
+   * - dc_gain_fast
      - sf_cold
-     - 58.7 uV
-     - at most 85
+     - 125.62 dB
+     - at least 86
      - met on the schematic
-   * - noise
-     - fs_hot
-     - 73.12 uV
-     - at most 85
+   * - dc_gain_fast
+     - sf_hot
+     - 125.05 dB
+     - at least 86
      - met on the schematic
-   * - noise
-     - fs_cold
-     - 58.87 uV
-     - at most 85
-     - met on the schematic
-   * - function_tt
+   * - dc_gain_fast
      - ss_bcs_hot
-     - 3.999375
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - function
-     - ss_bcs_hot
-     - 3.999375
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - settling
-     - ss_bcs_hot
-     - 0.000433 %
-     - at most 0.025
-     - met on the schematic
-   * - settling_stretch
-     - ss_bcs_hot
-     - 0.001577 %
-     - at most 0.01
-     - met on the schematic
-   * - supply_current
-     - ss_bcs_hot
-     - 1.0144 mA
-     - at most 1.2
-     - met on the schematic
-   * - function_tt
-     - ff_wcs_cold
-     - 3.999004
-     - at least 3.98, at most 4.02
+     - 120.64 dB
+     - at least 86
      - met on the schematic
    * - function
      - ff_wcs_cold
-     - 3.999004
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - settling
-     - ff_wcs_cold
-     - 0.000314 %
-     - at most 0.025
-     - met on the schematic
-   * - settling_stretch
-     - ff_wcs_cold
-     - 0.000444 %
-     - at most 0.01
-     - met on the schematic
-   * - supply_current
-     - ff_wcs_cold
-     - 1.0429 mA
-     - at most 1.2
-     - met on the schematic
-   * - function_tt
-     - sf_hot
-     - 3.999344
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - function
-     - sf_hot
-     - 3.999344
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - settling
-     - sf_hot
-     - 0.000379 %
-     - at most 0.025
-     - met on the schematic
-   * - settling_stretch
-     - sf_hot
-     - 0.002267 %
-     - at most 0.01
-     - met on the schematic
-   * - supply_current
-     - sf_hot
-     - 1.0221 mA
-     - at most 1.2
-     - met on the schematic
-   * - function_tt
-     - sf_cold
-     - 3.99918
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - function
-     - sf_cold
-     - 3.99918
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - settling
-     - sf_cold
-     - 0.000446 %
-     - at most 0.025
-     - met on the schematic
-   * - settling_stretch
-     - sf_cold
-     - 0.000678 %
-     - at most 0.01
-     - met on the schematic
-   * - supply_current
-     - sf_cold
-     - 1.0329 mA
-     - at most 1.2
-     - met on the schematic
-   * - function_tt
-     - fs_hot
-     - 3.999389
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - function
-     - fs_hot
-     - 3.999389
-     - at least 3.98, at most 4.02
-     - met on the schematic
-   * - settling
-     - fs_hot
-     - 0.000466 %
-     - at most 0.025
-     - met on the schematic
-   * - settling_stretch
-     - fs_hot
-     - 0.002692 %
-     - at most 0.01
-     - met on the schematic
-   * - supply_current
-     - fs_hot
-     - 1.0192 mA
-     - at most 1.2
-     - met on the schematic
-   * - function_tt
-     - fs_cold
-     - 3.999214
+     - 3.998904
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function
      - fs_cold
-     - 3.999214
+     - 3.999156
      - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function
+     - fs_hot
+     - 3.999301
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function
+     - sf_cold
+     - 3.999117
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function
+     - sf_hot
+     - 3.99926
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function
+     - ss_bcs_hot
+     - 3.999279
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_fast
+     - ff_wcs_cold
+     - 3.998909
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_fast
+     - fs_cold
+     - 3.999101
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_fast
+     - fs_hot
+     - 3.999277
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_fast
+     - sf_cold
+     - 3.999118
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_fast
+     - sf_hot
+     - 3.999254
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_fast
+     - ss_bcs_hot
+     - 3.999256
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_tt
+     - ff_wcs_cold
+     - 3.998904
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_tt
+     - fs_cold
+     - 3.999156
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_tt
+     - fs_hot
+     - 3.999301
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_tt
+     - sf_cold
+     - 3.999117
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_tt
+     - sf_hot
+     - 3.99926
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - function_tt
+     - ss_bcs_hot
+     - 3.999279
+     - at least 3.98, at most 4.02
+     - met on the schematic
+   * - headroom
+     - ff_wcs_cold
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at ff_wcs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_wcs_cold-0-headroom-dcgain/spec/headroom/ff_wcs_cold/run.log
+   * - headroom
+     - fs_cold
+     - 250.4 mV
+     - at least 100
+     - met on the schematic
+   * - headroom
+     - fs_hot
+     - 177 mV
+     - at least 100
+     - met on the schematic
+   * - headroom
+     - sf_cold
+     - 254.3 mV
+     - at least 100
+     - met on the schematic
+   * - headroom
+     - sf_hot
+     - 175.1 mV
+     - at least 100
+     - met on the schematic
+   * - headroom
+     - ss_bcs_hot
+     - 233.8 mV
+     - at least 100
+     - met on the schematic
+   * - headroom_fast
+     - ff_wcs_cold
+     - 219.6 mV
+     - at least 100
+     - met on the schematic
+   * - headroom_fast
+     - fs_cold
+     - 263.3 mV
+     - at least 100
+     - met on the schematic
+   * - headroom_fast
+     - fs_hot
+     - 201.3 mV
+     - at least 100
+     - met on the schematic
+   * - headroom_fast
+     - sf_cold
+     - 266.8 mV
+     - at least 100
+     - met on the schematic
+   * - headroom_fast
+     - sf_hot
+     - 200 mV
+     - at least 100
+     - met on the schematic
+   * - headroom_fast
+     - ss_bcs_hot
+     - 260.1 mV
+     - at least 100
+     - met on the schematic
+   * - noise
+     - ff_wcs_cold
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at ff_wcs_cold, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/ff_wcs_cold-0-headroom-dcgain/spec/noise/ff_wcs_cold/post.log
+   * - noise
+     - fs_cold
+     - 58.93 uV
+     - at most 85
+     - met on the schematic
+   * - noise
+     - fs_hot
+     - 73.13 uV
+     - at most 85
+     - met on the schematic
+   * - noise
+     - sf_cold
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at sf_cold, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/sf_cold-0-headroom-dcgain/spec/noise/sf_cold/post.log
+   * - noise
+     - sf_hot
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at sf_hot, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/sf_hot-0-headroom-dcgain/spec/noise/sf_hot/post.log
+   * - noise
+     - ss_bcs_hot
+     - 77.17 uV
+     - at most 85
+     - met on the schematic
+   * - noise_fast
+     - ff_wcs_cold
+     - 57.29 uV
+     - at most 85
+     - met on the schematic
+   * - noise_fast
+     - fs_cold
+     - 60.13 uV
+     - at most 85
+     - met on the schematic
+   * - noise_fast
+     - fs_hot
+     - 74.6 uV
+     - at most 85
+     - met on the schematic
+   * - noise_fast
+     - sf_cold
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at sf_cold, the post of bench noise_fast exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/sf_cold-0-headroom-dcgain/spec/noise_fast/sf_cold/post.log
+   * - noise_fast
+     - sf_hot
+     - 74.4 uV
+     - at most 85
+     - met on the schematic
+   * - noise_fast
+     - ss_bcs_hot
+     - 79.09 uV
+     - at most 85
+     - met on the schematic
+   * - pm_amplification
+     - ff_wcs_cold
+     - 91.15 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification
+     - fs_cold
+     - 92.42 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification
+     - fs_hot
+     - 93.32 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification
+     - sf_cold
+     - 92.9 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification
+     - sf_hot
+     - 93.82 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification
+     - ss_bcs_hot
+     - 94.08 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification_fast
+     - ff_wcs_cold
+     - 91.96 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification_fast
+     - fs_cold
+     - 93.84 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification_fast
+     - fs_hot
+     - 95.16 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification_fast
+     - sf_cold
+     - 94.57 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification_fast
+     - sf_hot
+     - 95.9 deg
+     - at least 60
+     - met on the schematic
+   * - pm_amplification_fast
+     - ss_bcs_hot
+     - 96.15 deg
+     - at least 60
+     - met on the schematic
+   * - pm_boost_n
+     - ff_wcs_cold
+     - 73.24 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n
+     - fs_cold
+     - 73.45 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n
+     - fs_hot
+     - 73.18 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n
+     - sf_cold
+     - 72.75 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n
+     - sf_hot
+     - 72.5 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n
+     - ss_bcs_hot
+     - 72.67 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n_cm
+     - ff_wcs_cold
+     - 66.93 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm
+     - fs_cold
+     - 67.21 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm
+     - fs_hot
+     - 68.93 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm
+     - sf_cold
+     - 67.3 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm
+     - sf_hot
+     - 69.01 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm
+     - ss_bcs_hot
+     - 69.22 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm_fast
+     - ff_wcs_cold
+     - 67.93 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm_fast
+     - fs_cold
+     - 68.2 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm_fast
+     - fs_hot
+     - 69.95 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm_fast
+     - sf_cold
+     - 68.3 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm_fast
+     - sf_hot
+     - 70.1 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_cm_fast
+     - ss_bcs_hot
+     - 70.72 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_n_fast
+     - ff_wcs_cold
+     - 74.56 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n_fast
+     - fs_cold
+     - 74.81 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n_fast
+     - fs_hot
+     - 74.39 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n_fast
+     - sf_cold
+     - 74.21 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n_fast
+     - sf_hot
+     - 73.75 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_n_fast
+     - ss_bcs_hot
+     - 73.75 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p
+     - ff_wcs_cold
+     - 77.05 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p
+     - fs_cold
+     - 77.02 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p
+     - fs_hot
+     - 79.34 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p
+     - sf_cold
+     - 77.48 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p
+     - sf_hot
+     - 79.71 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p
+     - ss_bcs_hot
+     - 79.57 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_cm
+     - ff_wcs_cold
+     - 75.84 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm
+     - fs_cold
+     - 76.43 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm
+     - fs_hot
+     - 77.55 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm
+     - sf_cold
+     - 77.11 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm
+     - sf_hot
+     - 78.23 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm
+     - ss_bcs_hot
+     - 78.11 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm_fast
+     - ff_wcs_cold
+     - 75.91 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm_fast
+     - fs_cold
+     - 76.51 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm_fast
+     - fs_hot
+     - 77.74 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm_fast
+     - sf_cold
+     - 77.17 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm_fast
+     - sf_hot
+     - 78.37 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_cm_fast
+     - ss_bcs_hot
+     - 78.41 deg
+     - at least 45
+     - met on the schematic
+   * - pm_boost_p_fast
+     - ff_wcs_cold
+     - 77.72 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_fast
+     - fs_cold
+     - 77.72 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_fast
+     - fs_hot
+     - 79.91 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_fast
+     - sf_cold
+     - 78.14 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_fast
+     - sf_hot
+     - 80.25 deg
+     - at least 55
+     - met on the schematic
+   * - pm_boost_p_fast
+     - ss_bcs_hot
+     - 80.14 deg
+     - at least 55
+     - met on the schematic
+   * - pm_cmfb
+     - ff_wcs_cold
+     - 88.97 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb
+     - fs_cold
+     - 88.55 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb
+     - fs_hot
+     - 88.42 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb
+     - sf_cold
+     - 88.38 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb
+     - sf_hot
+     - 88.31 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb
+     - ss_bcs_hot
+     - 88.47 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb_fast
+     - ff_wcs_cold
+     - 91.6 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb_fast
+     - fs_cold
+     - 91.56 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb_fast
+     - fs_hot
+     - 91.34 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb_fast
+     - sf_cold
+     - 91.25 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb_fast
+     - sf_hot
+     - 91.04 deg
+     - at least 45
+     - met on the schematic
+   * - pm_cmfb_fast
+     - ss_bcs_hot
+     - 91.82 deg
+     - at least 45
+     - met on the schematic
+   * - pm_sampling
+     - ff_wcs_cold
+     - 79.96 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling
+     - fs_cold
+     - 77.36 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling
+     - fs_hot
+     - 76.74 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling
+     - sf_cold
+     - 75.99 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling
+     - sf_hot
+     - 75.44 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling
+     - ss_bcs_hot
+     - 74.13 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling_fast
+     - ff_wcs_cold
+     - 77.4 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling_fast
+     - fs_cold
+     - 74.17 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling_fast
+     - fs_hot
+     - 73.22 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling_fast
+     - sf_cold
+     - 72.49 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling_fast
+     - sf_hot
+     - 71.73 deg
+     - at least 50
+     - met on the schematic
+   * - pm_sampling_fast
+     - ss_bcs_hot
+     - 70.55 deg
+     - at least 50
+     - met on the schematic
+   * - settling
+     - ff_wcs_cold
+     - 0.00016 %
+     - at most 0.025
      - met on the schematic
    * - settling
      - fs_cold
-     - 0.00054 %
+     - 0.000387 %
+     - at most 0.025
+     - met on the schematic
+   * - settling
+     - fs_hot
+     - 0.00026 %
+     - at most 0.025
+     - met on the schematic
+   * - settling
+     - sf_cold
+     - 2.8e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - settling
+     - sf_hot
+     - 0.000171 %
+     - at most 0.025
+     - met on the schematic
+   * - settling
+     - ss_bcs_hot
+     - 0.000184 %
+     - at most 0.025
+     - met on the schematic
+   * - settling_fast
+     - ff_wcs_cold
+     - 0.00013 %
+     - at most 0.025
+     - met on the schematic
+   * - settling_fast
+     - fs_cold
+     - 0.000684 %
+     - at most 0.025
+     - met on the schematic
+   * - settling_fast
+     - fs_hot
+     - 0.001028 %
+     - at most 0.025
+     - met on the schematic
+   * - settling_fast
+     - sf_cold
+     - 0.000439 %
+     - at most 0.025
+     - met on the schematic
+   * - settling_fast
+     - sf_hot
+     - 0.000725 %
+     - at most 0.025
+     - met on the schematic
+   * - settling_fast
+     - ss_bcs_hot
+     - 0.000661 %
      - at most 0.025
      - met on the schematic
    * - settling_stretch
-     - fs_cold
-     - 0.000871 %
+     - ff_wcs_cold
+     - 0.000364 %
      - at most 0.01
      - met on the schematic
-   * - supply_current
+   * - settling_stretch
      - fs_cold
-     - 1.0292 mA
-     - at most 1.2
+     - 0.00073 %
+     - at most 0.01
+     - met on the schematic
+   * - settling_stretch
+     - fs_hot
+     - 0.002711 %
+     - at most 0.01
+     - met on the schematic
+   * - settling_stretch
+     - sf_cold
+     - 1.5e-05 %
+     - at most 0.01
+     - met on the schematic
+   * - settling_stretch
+     - sf_hot
+     - 0.002247 %
+     - at most 0.01
+     - met on the schematic
+   * - settling_stretch
+     - ss_bcs_hot
+     - 0.001471 %
+     - at most 0.01
      - met on the schematic
    * - startup
-     - ss_bcs_hot
+     - ff_wcs_cold
+     - 6e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - startup
+     - fs_cold
+     - 0.00021 %
+     - at most 0.025
+     - met on the schematic
+   * - startup
+     - fs_hot
      - 4e-05 %
      - at most 0.025
      - met on the schematic
    * - startup
-     - ff_wcs_cold
-     - 0.00035 %
+     - sf_cold
+     - 2e-05 %
      - at most 0.025
      - met on the schematic
    * - startup
      - sf_hot
-     - 0.00024 %
+     - 4e-05 %
      - at most 0.025
      - met on the schematic
    * - startup
-     - sf_cold
-     - 3e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup
-     - fs_hot
+     - ss_bcs_hot
      - 1e-05 %
      - at most 0.025
      - met on the schematic
-   * - startup
-     - fs_cold
-     - 0.00024 %
+   * - startup_fast
+     - ff_wcs_cold
+     - 3e-05 %
      - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - fs_cold
+     - 0.00063 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - fs_hot
+     - 0 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - sf_cold
+     - 0.00022 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - sf_hot
+     - 0.00013 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - ss_bcs_hot
+     - 0.00013 %
+     - at most 0.025
+     - met on the schematic
+   * - supply_current
+     - ff_wcs_cold
+     - 1.0735 mA
+     - at most 1.2
+     - met on the schematic
+   * - supply_current
+     - fs_cold
+     - 1.06 mA
+     - at most 1.2
+     - met on the schematic
+   * - supply_current
+     - fs_hot
+     - 1.0503 mA
+     - at most 1.2
+     - met on the schematic
+   * - supply_current
+     - sf_cold
+     - 1.0636 mA
+     - at most 1.2
+     - met on the schematic
+   * - supply_current
+     - sf_hot
+     - 1.0532 mA
+     - at most 1.2
+     - met on the schematic
+   * - supply_current
+     - ss_bcs_hot
+     - 1.0462 mA
+     - at most 1.2
+     - met on the schematic
+   * - supply_fast
+     - ff_wcs_cold
+     - 1.9869 mA
+     - at most 2.4
+     - met on the schematic
+   * - supply_fast
+     - fs_cold
+     - 1.9599 mA
+     - at most 2.4
+     - met on the schematic
+   * - supply_fast
+     - fs_hot
+     - 1.9393 mA
+     - at most 2.4
+     - met on the schematic
+   * - supply_fast
+     - sf_cold
+     - 1.9674 mA
+     - at most 2.4
+     - met on the schematic
+   * - supply_fast
+     - sf_hot
+     - 1.9452 mA
+     - at most 2.4
+     - met on the schematic
+   * - supply_fast
+     - ss_bcs_hot
+     - 1.9298 mA
+     - at most 2.4
+     - met on the schematic
+   * - thd
+     - ff_cold
+     - -85.38 dBc
+     - at most -70
+     - met on the schematic
+   * - thd
+     - ff_hot
+     - -90.05 dBc
+     - at most -70
+     - met on the schematic
+   * - thd
+     - fs_cold
+     - -97.57 dBc
+     - at most -70
+     - met on the schematic
+   * - thd
+     - fs_hot
+     - -96.89 dBc
+     - at most -70
+     - met on the schematic
+   * - thd
+     - sf_cold
+     - -93.32 dBc
+     - at most -70
+     - met on the schematic
+   * - thd
+     - sf_hot
+     - -94.23 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast
+     - ff_cold
+     - -85.52 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast
+     - ff_hot
+     - -89.84 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast
+     - fs_cold
+     - -96.88 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast
+     - fs_hot
+     - -96.27 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast
+     - sf_cold
+     - -92.7 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast
+     - sf_hot
+     - -93.72 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast_mismatch
+     - ff_cold sample 3
+     - -84.61 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_fast_mismatch
+     - ff_hot sample 2
+     - -88.12 dBc
+     - at most -70
+     - met on the schematic
+   * - thd_mismatch
+     - ff_cold
+     - no figure
+     - 
+     - not measured: 1 of 5 runs gave no value: at ff_cold sample 2, the post of bench thd exited with 1: output common mode drifts by 10.4 mV over the record; see build/crossings/ff_cold-5-thd/spec/thd/ff_cold_sample_2/post.log
+   * - thd_mismatch
+     - ff_hot sample 2
+     - -88.34 dBc
+     - at most -70
      - met on the schematic
