@@ -273,7 +273,8 @@ def main():
     settle_post.check_common_mode(measured)
     transistors = float(measured["settle_ns"])
     print(f"transistor_settle_ns = {transistors:.2f}")
-    print(f"transistor_tau_ns = {measured['tau_ns']}")
+    if "tau_ns" in measured:
+        print(f"transistor_tau_ns = {measured['tau_ns']}")
     print(f"agree_pct = {abs(results['settle_ns'] - transistors) / transistors * 100:.2f}")
 
 

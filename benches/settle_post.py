@@ -69,9 +69,14 @@ def figures(folder, vdd, mode="slow"):
     share = np.abs(adc[later] - final) / step
     inside = np.flatnonzero(share < FIT_BAND[0])
     below = np.flatnonzero(share < FIT_BAND[1])
+    # a stage that does not settle (a planted slip, say) still has its gain, error and current
+    # measured; it has no time constant, which is then left out with a note
     if inside.size == 0 or below.size == 0 or below[0] <= inside[0]:
-        raise MeasureError("the step never passes through the fitting band")
-    tau = decay_time_constant(t[later], adc[later], final, t[later][inside[0]], t[later][below[0]])
+        tau = None
+        print(f"tau_ns is not given: the step never passes through the fitting band from {FIT_BAND[0]:g} "
+              f"to {FIT_BAND[1]:g} of its size, so it is no single-pole decay", file=sys.stderr)
+    else:
+        tau = decay_time_constant(t[later], adc[later], final, t[later][inside[0]], t[later][below[0]])
 
     common = (wave["v(xstage.outp)"] + wave["v(xstage.outn)"]) / 2
     settled = sample_at(t, common, p2e_fall[LONG_PHASE - 1] - 2e-9)
@@ -90,9 +95,10 @@ def figures(folder, vdd, mode="slow"):
     if stretch_at is not None:
         stretch = settling_error_pct(t, adc, start + stretch_at, final, final)
         values["error_stretch_pct"] = f"{stretch:.6f}"
+    if tau is not None:
+        values["tau_ns"] = f"{tau * 1e9:.3f}"
     return values | {
         "settle_ns": f"{settle * 1e9:.2f}",
-        "tau_ns": f"{tau * 1e9:.3f}",
         "idd_ma": f"{current * 1e3:.4f}",
         "offset_mv": f"{held[-1] * 1e3:.4f}",
         "cm_error_mv": f"{cm_error * 1e3:.3f}",
