@@ -66,7 +66,7 @@ def figures(folder, vdd, mode="slow"):
     # upper share of the step until it first falls below the lower one
     step = abs(final - sample_at(t, adc, start))
     later = window & (t > start)
-    share = np.abs(adc[later] - final) / step
+    share = np.abs(adc[later] - final) / step if step > 0 else np.ones(np.count_nonzero(later))
     inside = np.flatnonzero(share < FIT_BAND[0])
     below = np.flatnonzero(share < FIT_BAND[1])
     # a stage that does not settle (a planted slip, say) still has its gain, error and current
