@@ -1,10 +1,11 @@
 Crossings
 =========
 
-Written by crossings/run.py from ``make crossings`` on commit 7ed3269. Each block's
+Written by crossings/run.py from ``make crossings`` on commit 51e6f8b. Each block's
 shortest bench of both modes was run once at each crossing with ``signoff sim`` and no mismatch.
-The dcgain, noise, settle and startup benches simulate the extracted core with the schematics of
-the bias generator and the sampler; headroom and the loop benches, which reach inside the core,
+The dcgain, noise, settle, startup and thd benches simulate the drawn core's extraction, with its
+parallel fingers as one device each, and the schematics of the bias generator and the sampler;
+headroom and the loop benches, which reach inside the core,
 simulate its blocks' schematics with the drawn capacitance. thd and thd_fast ran at the four
 skewed crossings, and with five mismatch samples at ff_cold and ff_hot of the specification's
 corners, where their margin is smallest. Each status is signoff's own.
@@ -19,102 +20,102 @@ corners, where their margin is smallest. Each status is signoff's own.
      - Status
    * - dc_gain
      - ff_wcs_cold
-     - 131.13 dB
+     - 131.26 dB
      - at least 86
      - met on the schematic
    * - dc_gain
      - fs_cold
-     - 128.21 dB
+     - 128.31 dB
      - at least 86
      - met on the schematic
    * - dc_gain
      - fs_hot
-     - 128.38 dB
+     - 128.72 dB
      - at least 86
      - met on the schematic
    * - dc_gain
      - sf_cold
-     - 128.44 dB
+     - 128.53 dB
      - at least 86
      - met on the schematic
    * - dc_gain
      - sf_hot
-     - 128.47 dB
+     - 128.81 dB
      - at least 86
      - met on the schematic
    * - dc_gain
      - ss_bcs_hot
-     - 124.82 dB
+     - 125.1 dB
      - at least 86
      - met on the schematic
    * - dc_gain_fast
      - ff_wcs_cold
-     - 128.97 dB
+     - 129.12 dB
      - at least 86
      - met on the schematic
    * - dc_gain_fast
      - fs_cold
-     - 125.33 dB
+     - 125.44 dB
      - at least 86
      - met on the schematic
    * - dc_gain_fast
      - fs_hot
-     - 125.09 dB
+     - 125.46 dB
      - at least 86
      - met on the schematic
    * - dc_gain_fast
      - sf_cold
-     - 125.62 dB
+     - 125.71 dB
      - at least 86
      - met on the schematic
    * - dc_gain_fast
      - sf_hot
-     - 125.05 dB
+     - 125.43 dB
      - at least 86
      - met on the schematic
    * - dc_gain_fast
      - ss_bcs_hot
-     - 120.64 dB
+     - 120.95 dB
      - at least 86
      - met on the schematic
    * - function
      - ff_wcs_cold
-     - 3.998904
+     - 3.99892
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function
      - fs_cold
-     - 3.999156
+     - 3.999123
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function
      - fs_hot
-     - 3.999301
+     - 3.999306
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function
      - sf_cold
-     - 3.999117
+     - 3.999118
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function
      - sf_hot
-     - 3.99926
+     - 3.999263
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function
      - ss_bcs_hot
-     - 3.999279
+     - 3.999274
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_fast
      - ff_wcs_cold
-     - 3.998909
+     - 3.998913
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_fast
      - fs_cold
-     - 3.999101
+     - 3.999104
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_fast
@@ -124,47 +125,47 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - function_fast
      - sf_cold
-     - 3.999118
+     - 3.999087
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_fast
      - sf_hot
-     - 3.999254
+     - 3.999243
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_fast
      - ss_bcs_hot
-     - 3.999256
+     - 3.999269
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_tt
      - ff_wcs_cold
-     - 3.998904
+     - 3.99892
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_tt
      - fs_cold
-     - 3.999156
+     - 3.999123
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_tt
      - fs_hot
-     - 3.999301
+     - 3.999306
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_tt
      - sf_cold
-     - 3.999117
+     - 3.999118
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_tt
      - sf_hot
-     - 3.99926
+     - 3.999263
      - at least 3.98, at most 4.02
      - met on the schematic
    * - function_tt
      - ss_bcs_hot
-     - 3.999279
+     - 3.999274
      - at least 3.98, at most 4.02
      - met on the schematic
    * - headroom
@@ -229,62 +230,62 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - noise
      - ff_wcs_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at ff_wcs_cold, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/ff_wcs_cold-0-headroom-dcgain/spec/noise/ff_wcs_cold/post.log
+     - 56.01 uV
+     - at most 85
+     - met on the schematic
    * - noise
      - fs_cold
-     - 58.93 uV
+     - 58.85 uV
      - at most 85
      - met on the schematic
    * - noise
      - fs_hot
-     - 73.13 uV
+     - 73.03 uV
      - at most 85
      - met on the schematic
    * - noise
      - sf_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at sf_cold, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/sf_cold-0-headroom-dcgain/spec/noise/sf_cold/post.log
+     - 58.7 uV
+     - at most 85
+     - met on the schematic
    * - noise
      - sf_hot
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at sf_hot, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/sf_hot-0-headroom-dcgain/spec/noise/sf_hot/post.log
+     - 72.87 uV
+     - at most 85
+     - met on the schematic
    * - noise
      - ss_bcs_hot
-     - 77.17 uV
+     - 77.05 uV
      - at most 85
      - met on the schematic
    * - noise_fast
      - ff_wcs_cold
-     - 57.29 uV
+     - 57.23 uV
      - at most 85
      - met on the schematic
    * - noise_fast
      - fs_cold
-     - 60.13 uV
+     - 60.06 uV
      - at most 85
      - met on the schematic
    * - noise_fast
      - fs_hot
-     - 74.6 uV
+     - 74.51 uV
      - at most 85
      - met on the schematic
    * - noise_fast
      - sf_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at sf_cold, the post of bench noise_fast exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/sf_cold-0-headroom-dcgain/spec/noise_fast/sf_cold/post.log
+     - 59.85 uV
+     - at most 85
+     - met on the schematic
    * - noise_fast
      - sf_hot
-     - 74.4 uV
+     - 74.32 uV
      - at most 85
      - met on the schematic
    * - noise_fast
      - ss_bcs_hot
-     - 79.09 uV
+     - 79 uV
      - at most 85
      - met on the schematic
    * - pm_amplification
@@ -709,212 +710,212 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - settling
      - ff_wcs_cold
-     - 0.00016 %
+     - 0.000101 %
      - at most 0.025
      - met on the schematic
    * - settling
      - fs_cold
-     - 0.000387 %
+     - 0.000306 %
      - at most 0.025
      - met on the schematic
    * - settling
      - fs_hot
-     - 0.00026 %
+     - 0.000248 %
      - at most 0.025
      - met on the schematic
    * - settling
      - sf_cold
-     - 2.8e-05 %
+     - 0.000211 %
      - at most 0.025
      - met on the schematic
    * - settling
      - sf_hot
-     - 0.000171 %
+     - 0.000158 %
      - at most 0.025
      - met on the schematic
    * - settling
      - ss_bcs_hot
-     - 0.000184 %
+     - 0.000168 %
      - at most 0.025
      - met on the schematic
    * - settling_fast
      - ff_wcs_cold
-     - 0.00013 %
+     - 0.000151 %
      - at most 0.025
      - met on the schematic
    * - settling_fast
      - fs_cold
-     - 0.000684 %
+     - 0.000678 %
      - at most 0.025
      - met on the schematic
    * - settling_fast
      - fs_hot
-     - 0.001028 %
+     - 0.001022 %
      - at most 0.025
      - met on the schematic
    * - settling_fast
      - sf_cold
-     - 0.000439 %
+     - 0.000432 %
      - at most 0.025
      - met on the schematic
    * - settling_fast
      - sf_hot
-     - 0.000725 %
+     - 0.000719 %
      - at most 0.025
      - met on the schematic
    * - settling_fast
      - ss_bcs_hot
-     - 0.000661 %
+     - 0.000653 %
      - at most 0.025
      - met on the schematic
    * - settling_stretch
      - ff_wcs_cold
-     - 0.000364 %
+     - 0.000262 %
      - at most 0.01
      - met on the schematic
    * - settling_stretch
      - fs_cold
-     - 0.00073 %
+     - 0.00067 %
      - at most 0.01
      - met on the schematic
    * - settling_stretch
      - fs_hot
-     - 0.002711 %
+     - 0.002699 %
      - at most 0.01
      - met on the schematic
    * - settling_stretch
      - sf_cold
-     - 1.5e-05 %
+     - 0.000467 %
      - at most 0.01
      - met on the schematic
    * - settling_stretch
      - sf_hot
-     - 0.002247 %
+     - 0.002235 %
      - at most 0.01
      - met on the schematic
    * - settling_stretch
      - ss_bcs_hot
-     - 0.001471 %
+     - 0.001457 %
      - at most 0.01
      - met on the schematic
    * - startup
      - ff_wcs_cold
+     - 0.00013 %
+     - at most 0.025
+     - met on the schematic
+   * - startup
+     - fs_cold
      - 6e-05 %
      - at most 0.025
      - met on the schematic
    * - startup
-     - fs_cold
-     - 0.00021 %
-     - at most 0.025
-     - met on the schematic
-   * - startup
-     - fs_hot
-     - 4e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup
-     - sf_cold
-     - 2e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup
-     - sf_hot
-     - 4e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup
-     - ss_bcs_hot
-     - 1e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
-     - ff_wcs_cold
-     - 3e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
-     - fs_cold
-     - 0.00063 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
      - fs_hot
      - 0 %
      - at most 0.025
      - met on the schematic
-   * - startup_fast
+   * - startup
      - sf_cold
-     - 0.00022 %
+     - 4e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - startup
+     - sf_hot
+     - 8e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - startup
+     - ss_bcs_hot
+     - 0.00069 %
      - at most 0.025
      - met on the schematic
    * - startup_fast
-     - sf_hot
+     - ff_wcs_cold
      - 0.00013 %
      - at most 0.025
      - met on the schematic
    * - startup_fast
+     - fs_cold
+     - 0.00082 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - fs_hot
+     - 3e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - sf_cold
+     - 2e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
+     - sf_hot
+     - 1e-05 %
+     - at most 0.025
+     - met on the schematic
+   * - startup_fast
      - ss_bcs_hot
-     - 0.00013 %
+     - 0.00084 %
      - at most 0.025
      - met on the schematic
    * - supply_current
      - ff_wcs_cold
-     - 1.0735 mA
+     - 1.0734 mA
      - at most 1.2
      - met on the schematic
    * - supply_current
      - fs_cold
-     - 1.06 mA
+     - 1.0597 mA
      - at most 1.2
      - met on the schematic
    * - supply_current
      - fs_hot
-     - 1.0503 mA
+     - 1.0502 mA
      - at most 1.2
      - met on the schematic
    * - supply_current
      - sf_cold
-     - 1.0636 mA
+     - 1.0634 mA
      - at most 1.2
      - met on the schematic
    * - supply_current
      - sf_hot
-     - 1.0532 mA
+     - 1.0531 mA
      - at most 1.2
      - met on the schematic
    * - supply_current
      - ss_bcs_hot
-     - 1.0462 mA
+     - 1.0461 mA
      - at most 1.2
      - met on the schematic
    * - supply_fast
      - ff_wcs_cold
-     - 1.9869 mA
+     - 1.9866 mA
      - at most 2.4
      - met on the schematic
    * - supply_fast
      - fs_cold
-     - 1.9599 mA
+     - 1.9598 mA
      - at most 2.4
      - met on the schematic
    * - supply_fast
      - fs_hot
-     - 1.9393 mA
+     - 1.9392 mA
      - at most 2.4
      - met on the schematic
    * - supply_fast
      - sf_cold
-     - 1.9674 mA
+     - 1.9673 mA
      - at most 2.4
      - met on the schematic
    * - supply_fast
      - sf_hot
-     - 1.9452 mA
+     - 1.9451 mA
      - at most 2.4
      - met on the schematic
    * - supply_fast
      - ss_bcs_hot
-     - 1.9298 mA
+     - 1.9297 mA
      - at most 2.4
      - met on the schematic
    * - thd
@@ -924,7 +925,7 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - thd
      - ff_hot
-     - -90.05 dBc
+     - -90.11 dBc
      - at most -70
      - met on the schematic
    * - thd
@@ -934,66 +935,66 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - thd
      - fs_hot
-     - -96.89 dBc
+     - -96.79 dBc
      - at most -70
      - met on the schematic
    * - thd
      - sf_cold
-     - -93.32 dBc
+     - -93.16 dBc
      - at most -70
      - met on the schematic
    * - thd
      - sf_hot
-     - -94.23 dBc
+     - -94.1 dBc
      - at most -70
      - met on the schematic
    * - thd_fast
      - ff_cold
-     - -85.52 dBc
+     - -85.56 dBc
      - at most -70
      - met on the schematic
    * - thd_fast
      - ff_hot
-     - -89.84 dBc
+     - -89.87 dBc
      - at most -70
      - met on the schematic
    * - thd_fast
      - fs_cold
-     - -96.88 dBc
+     - -97.03 dBc
      - at most -70
      - met on the schematic
    * - thd_fast
      - fs_hot
-     - -96.27 dBc
+     - -96.36 dBc
      - at most -70
      - met on the schematic
    * - thd_fast
      - sf_cold
-     - -92.7 dBc
+     - -92.46 dBc
      - at most -70
      - met on the schematic
    * - thd_fast
      - sf_hot
-     - -93.72 dBc
+     - -93.88 dBc
      - at most -70
      - met on the schematic
    * - thd_fast_mismatch
-     - ff_cold sample 3
-     - -84.61 dBc
+     - ff_cold sample 4
+     - -84.77 dBc
      - at most -70
      - met on the schematic
    * - thd_fast_mismatch
-     - ff_hot sample 2
-     - -88.12 dBc
+     - ff_hot sample 3
+     - -88.33 dBc
      - at most -70
      - met on the schematic
    * - thd_mismatch
-     - ff_cold
-     - no figure
-     - 
-     - not measured: 1 of 5 runs gave no value: at ff_cold sample 2, the post of bench thd exited with 1: output common mode drifts by 10.4 mV over the record; see build/crossings/ff_cold-5-thd/spec/thd/ff_cold_sample_2/post.log
+     - ff_cold sample 2
+     - -84.81 dBc
+     - at most -70
+     - met on the schematic
    * - thd_mismatch
-     - ff_hot sample 2
-     - -88.34 dBc
+     - ff_hot sample 3
+     - -88.47 dBc
      - at most -70
      - met on the schematic

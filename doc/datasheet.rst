@@ -236,8 +236,8 @@ build/signoff/notaboost. The mismatch rows use fixed-seed samples at tt.
 
 The Source column gives the view of the circuit that each testbench simulated. Testbenches that
 instantiate the core whole (settle, thd, dcgain, noise and startup) simulate the capacitance
-extraction of the drawn core, with the schematics of the bias generator and, where the testbench
-has one, the sampling network. The loop testbenches and headroom reach inside the core, so they
+extraction of the drawn core, with each set of parallel fingers as one device, and the schematics
+of the bias generator and, where the testbench has one, the sampling network. The loop testbenches and headroom reach inside the core, so they
 simulate the schematics of its blocks. The two rows of the model come from the model, whose
 parameters come from block runs at the same corner (see Model below). signoff labels all of these
 rows "on the schematic", because part of every circuit is schematic.
@@ -301,7 +301,10 @@ Untrimmed offset
 ----------------
 
 The offset is reported untrimmed. It is read as the sample held on the ADC capacitor after an
-amplification phase with zero differential input.
+amplification phase with zero differential input. Each device of the extracted core draws one
+width and length offset for all its fingers, as a schematic device does. With separate draws for
+every finger eight samples with the same seeds had read 4.83 mV sigma (the clean-clone CI run of commit
+1f91413).
 
 .. include:: datasheet_figures.rst
    :start-after: .. part: offset

@@ -666,6 +666,15 @@ limits that all resolve it.
      - 1.81 %; 68.45 dB
      - 1.43 %; 68.44 dB
      - 1002 to 572 s at tt
+   * - the drawn core's extraction with each set of parallel fingers as one device (below)
+     - thd, ff_cold and tt; thd_fast, ff_cold; settling_stretch, ss_hot; settling_fast, ss_hot;
+       noise and noise_fast, ff_hot; dc_gain, ff_cold; mode_change, ss_hot; dynamic_range and
+       dynamic_range_fast, ff_hot
+     - -85.38, -112.63, -85.52 dBc; 0.008557, 0.003156 %; 77.28, 79.22 uV; 123.29 dB;
+       0.002842 %; 67.195, 66.97 dB
+     - -85.38, -112.69, -85.56 dBc; 0.008552, 0.003151 %; 77.18, 79.14 uV; 123.35 dB;
+       0.003011 %; 67.196, 66.979 dB
+     - thd 720 to 263 s at tt
 
 The opcheck and the phase margins come from the operating point and the small-signal runs, which
 the shorter transient does not touch; the margins and the noise moved only with the bottom-plate
@@ -676,6 +685,35 @@ samples after the 20th scatter by about 5 uV around their mean at any step limit
 against samples 24, 30, 36 and 40 gave 0.00031, 0.00027, 0.00020 and 0.00019 % at ff_hot), so the
 start-up figure resolves no better than about 0.0005 %, fifty times below its limit. The agreement
 moved with the model's series resistance, which the bottom-plate law raised from 96.1 to 111.4 ohm.
+
+Magic writes each finger of the drawn core as a device of its own, 405 transistors that are 99
+devices once each set of parallel fingers is one, and the thd deck had 3395 circuit equations with them against 1253 once
+they are merged. ngspice spent 83 % of a thd run evaluating them (``rusage`` of a 5 us cut of the thd deck
+at tt: 108 s, of which 89 s matrix load). layout/core_fingers.py (``make fingers``) writes Magic's
+netlist again with each set of fingers that share model, w, l, gate, bulk and the pair of source
+and drain nets as one device of m fingers with the mean of their junction areas and perimeters,
+so every junction keeps the total that Magic extracted, and every wiring capacitor as Magic wrote
+it; the seven shorted dummies with a zero source area stay as drawn. signoff/notaboost.toml names
+it as the core's ``extracted`` netlist, which signoff matches with the schematic and holds to
+Magic's capacitance. The same 5 us cut then took 21.6 s, and its differential output agreed with
+the finger-by-finger netlist within 0.9 uV at every sample (the common mode within 34 uV, inside
+ngspice's relative tolerance of 1e-4). The figures before come from the runs of the cuts above and
+the clean-clone CI run of commit 1f91413 (settling_fast); the figures after from the clean-clone CI
+run of commit 6015b49. Only mode_change moved by more than its step-limit spread, by 0.00017 % of
+full scale, 150 times below its limit.
+
+Under mismatch the merged devices follow the kit's law for one device of m fingers, as the
+schematic's devices do: the threshold offset has the sigma of the whole area, as the mean of m
+separate fingers has, but one width and one length offset is drawn for all the fingers, where
+Magic's separate fingers each drew their own and so averaged the 3 nm length term over 32 input
+fingers. The mismatch figures therefore moved by more than the nominal ones: in the same two runs
+the worst gain under mismatch read 3.9958 and 3.9965, the worst THD under mismatch -97.67 and
+-93.49 dBc, and the offset, a row with no limit, 4.83 and 9.30 mV sigma of eight samples.
+
+With these cuts the clean-clone CI run of commit 6015b49 took 33.1 minutes (1984 s) on 8 cores,
+of which the stage's rows took 28 minutes and the planted faults 3.3. The longest runs were thd at
+202 to 263 s, the model at 199 to 248 s and thd_fast at 194 to 211 s. Before the merged netlist the
+landing CI of commit 5e6a3d7 had taken 82.5 minutes (4950 s).
 
 Cuts that were tried and not kept:
 
@@ -695,8 +733,35 @@ Cuts that were tried and not kept:
   at 0.25, 0.5 and 1 ns, so 1 ns moves the row with the least margin by ten times the spread of
   the finer steps, and settle keeps 0.5 ns.
 
-The planted stuck booster now aims at dc_gain, where the stage reads 41.6 to 44.4 dB at the five
-corners, instead of the start-up row, whose five runs were the longest of the planted faults. The
-start-up bench's guard against a stuck stage is tested on synthetic records in tests/test_startup.py.
-The crossed booster keeps function_tt: dc_gain gives no value under it, because the DC law can no
-longer place the outputs, and a missing value is no catch.
+The planted stuck booster was aimed at dc_gain, where the stage read 41.6 to 44.4 dB at the five
+corners, instead of the start-up row, whose five runs were the longest of the planted faults. On
+the merged netlist the dcgain bench at ss_hot finds the stuck stage's outputs 1050 mV from where
+the DC law puts them and gives no value, and a missing value is no catch (clean-clone CI run of
+commit 6015b49). The stuck booster now aims at function_tt, one settle run at tt, where the gain
+reads 3.9774 against the window's 3.98 (``signoff sim ... settle startup --samples 0`` on a copy
+with the patch applied: 3.9729 to 3.9813 over the five corners, four of them outside the window,
+and the start-up row missed at four corners). The start-up bench's guard against a stuck stage is
+tested on synthetic records in tests/test_startup.py.
+
+The crossed booster keeps function_tt. dc_gain gives no value under it, because the DC law can no
+longer place the outputs. The landing CI of commit 5e6a3d7 failed on it: the settle run at tt
+lost its operating point and gave no value. On the merged netlist the operating point converges,
+the outputs sit at the rail (-3.1 V differential), and settle_post.py stopped on the fitting band
+of its time constant, which such a step never passes through. settle_post.py now leaves the time
+constant out with a note when the step passes through no fitting band, and still gives the gain,
+-0.0013 under the crossed booster; tests/test_settle.py holds both cases on synthetic records.
+
+Crossings of both modes
+-----------------------
+
+``make crossings`` on commit 7ed3269, on the finger-by-finger extraction, gave no figure in six
+runs. noise at ff_wcs_cold, sf_cold and sf_hot and noise_fast at sf_cold fell back on ngspice's
+transient method for a held operating point. thd at ff_cold, mismatch sample 2, drifted 10.4 mV
+in output common mode over its record against the bench's 10 mV. headroom at ff_wcs_cold found no
+operating point at the first point of its DC sweep. On commit 51e6f8b, with the merged extraction,
+the same run took 27 minutes against 83, and only the headroom run gave no figure. The noise decks'
+held operating points converged on the merged netlist, and the thd sample, whose mismatch draws
+changed with the merged devices, stays within the drift bound. headroom simulates the schematics
+of the core's blocks and did not change, so it stays listed in signoff/pending. Every figure that
+came out meets its limit, the least margins being thd_fast_mismatch at ff_cold (-84.77 dBc) and
+noise_fast at ss_bcs_hot (79 uV).

@@ -288,5 +288,8 @@ corner of that configuration unless its row names fewer.
      - Cheaper runs with every row, corner, sample and planted fault kept: a six-period check
        transient at a 5 ns step whose remaining drift is bounded, thd and mode_change at 2 ns,
        start-up at 5 ns with a reference sample 5 us after the early one, the model's own settle
-       run only at tt, and the stuck booster aimed at dc_gain.
-     - the time of the clean-clone CI run, in the README
+       run only at tt, both booster slips aimed at function_tt, and the extracted core simulated
+       with each set of parallel fingers as one device, which cut a thd run from 720 to 263 s.
+       The clean-clone CI run of commit 6015b49 took 33.1 minutes.
+     - the time of the clean-clone CI run, in the README; the before and after figures of each
+       cut in the design notes

@@ -1,12 +1,13 @@
 """Types out the drawn core's extraction with each set of parallel fingers as one device of m
 fingers, for the stage's benches (generated netlist; this script is its generator).
 
-Magic writes every finger of the drawn core as a device of its own, 405 transistors where the
-schematic has 92 sizes. The stage's transient benches then spend most of their time evaluating
-them. Fingers with the same model, w and l whose gate, bulk and pair of source and drain nets are
-the same are one device in parallel, and the kit's transistor scales every current and charge by
-m. The merged device carries the mean of its fingers' junction areas and perimeters, so each
-junction keeps the total that Magic extracted: with ad_i, pd_i of finger i,
+Magic writes every finger of the drawn core as a device of its own, 405 transistors that are 99
+devices once each set of parallel fingers is one, and the stage's transient benches spent most of
+their time evaluating them. Fingers with the same model, w and l whose gate, bulk and pair of
+source and drain nets are the same are one device in parallel, and the kit's transistor scales
+every current and charge by m. The merged device carries the mean of its fingers' junction
+areas and perimeters, so each junction keeps the total that Magic extracted: with ad_i, pd_i of
+finger i,
 
     m = N,   ad = (ad_1 + ... + ad_N) / N,   pd = (pd_1 + ... + pd_N) / N,   and so for as, ps.
 

@@ -28,21 +28,17 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 ## Results
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
-made on a clean clone of commit 1f91413 with an empty HOME, over the five corners and the mismatch
-samples. Every row of both modes is met, and signoff/core.toml ended SIGNOFF PASS. The planted slip
-of the crossed booster did not apply to that commit, whose core has new ports, so the stage's
-fault check failed and that run ended SIGNOFF FAIL; the other slips were caught, and the open Cs
-unit is the listed miss. The slip was regenerated in commit 560b013. On a clean clone of that
-commit, `signoff run signoff/notaboost.toml --only faults` ran every patched copy, and each of the
-four slips made its row fail (the open Cs unit again gave no value); the clean re-run of those rows,
-which completes the fault check, had not finished when these tables were written. The whole run
-took 78.6 minutes (4715 s) on 8 cores, of which the planted faults took 25 minutes, far above the
-30 minutes that CI aims at, because the fast mode doubles the benches; it is listed in
-signoff/pending.
+made on a clean clone of commit 6015b49 with an empty HOME, over the five corners and the mismatch
+samples. Every row of both modes is met at every corner of its row, and signoff/core.toml ended
+SIGNOFF PASS. signoff/notaboost.toml ended SIGNOFF FAIL, because the stuck booster, then aimed at
+dc_gain, left the dcgain bench at ss_hot with no value; commit 51e6f8b aims it at function_tt,
+where its gain reads 3.9774 against 3.98. The whole run took 33.1 minutes (1984 s) on 8 cores,
+28 of them the stage's rows and 3.3 the planted faults. Its longest runs were thd at 202 to 263 s
+each, the model at 199 to 248 s and thd_fast at 194 to 211 s.
 
 signoff labels the stage's rows "on the schematic" because the bias generator and the sampler are
 not drawn. The core in them is the extraction of the drawn core wherever a bench instantiates it
-whole: the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD, noise and
+whole, with each set of parallel fingers as one device (see Verification): the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD, noise and
 mode-change rows come from the extracted core with the schematics of the bias generator and,
 where the bench has one, the sampler. The phase margins and the headroom rows come from the
 schematics of the core's blocks, because their benches reach inside the core, and the phase
@@ -55,26 +51,26 @@ capacitance. The last row of the first table is the project's own, not the speci
 |---|---|---|---|---|---|---|---|
 | closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9993 |  | tt | 3.9993 | 3.9993 | met on the schematic |
 | closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9995 | met on the schematic |
-| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.9958 |  | tt sample 8 | 3.9958 | 4.0009 | met on the schematic |
-| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000574 | % | ss_cold | 7e-05 | 0.000574 | met on the schematic |
-| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.008557 | % | ss_hot | 0.000121 | 0.008557 | met on the schematic (stretch) |
-| supply current including the reference | at most 1.2 | 1.059 | mA | tt | 1.059 | 1.059 | met on the schematic |
-| untrimmed differential output offset, one sigma | no limit | 4.8323 | mV | tt, sigma of 8 samples | 4.8323 | 4.8323 | measured on the schematic (stretch) |
-| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 123.29 | dB | ff_cold | 123.29 | 131.5 | met on the schematic |
-| main loop phase margin, amplification phase | at least 60 | 90.67 | deg | ff_cold | 90.67 | 93.98 | met on the schematic |
+| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.9965 |  | tt sample 1 | 3.9965 | 4.0005 | met on the schematic |
+| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000554 | % | ss_hot | 7.4e-05 | 0.000554 | met on the schematic |
+| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.008552 | % | ss_hot | 0.000124 | 0.008552 | met on the schematic (stretch) |
+| supply current including the reference | at most 1.2 | 1.0589 | mA | tt | 1.0589 | 1.0589 | met on the schematic |
+| untrimmed differential output offset, one sigma | no limit | 9.2957 | mV | tt, sigma of 8 samples | 9.2957 | 9.2957 | measured on the schematic (stretch) |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 123.35 | dB | ff_cold | 123.35 | 131.68 | met on the schematic |
+| main loop phase margin, amplification phase | at least 60 | 90.8 | deg | ff_cold | 90.8 | 94.65 | met on the schematic |
 | main loop phase margin, sampling-phase reset | at least 50 | 75.37 | deg | ff_hot | 75.37 | 77.92 | met on the schematic |
 | NMOS-cascode booster loop phase margin | at least 55 | 72.8 | deg | ss_hot | 72.8 | 73.15 | met on the schematic |
 | PMOS-cascode booster loop phase margin | at least 55 | 77.04 | deg | ss_cold | 77.04 | 79.73 | met on the schematic |
 | main common-mode loop phase margin, worse of both phases | at least 45 | 87.95 | deg | ss_hot | 87.95 | 89.32 | met on the schematic |
 | NMOS-cascode booster common-mode loop phase margin | at least 45 | 67.16 | deg | ss_cold | 67.16 | 69.21 | met on the schematic |
 | PMOS-cascode booster common-mode loop phase margin | at least 45 | 76.26 | deg | ff_cold | 76.26 | 78 | met on the schematic |
-| error of the 20th sample after a supply ramp | at most 0.025 | 0.00019 | % | ff_hot | 4e-05 | 0.00019 | met on the schematic |
-| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -85.43 | dBc | ff_cold | -112.43 | -85.43 | met on the schematic |
-| THD under mismatch | at most -70 | -97.67 | dBc | tt sample 1 | -109.53 | -97.67 | met on the schematic |
-| THD at the typical corner | at most -80 | -112.43 | dBc | tt | -112.43 | -112.43 | met on the schematic (stretch) |
-| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.19 | uV | ff_hot | 55.91 | 77.19 | met on the schematic |
-| dynamic range on the model, 4096-point spectrum | at least 66 | 67.195 | dB | ff_hot | 67.195 | 69.997 | met on the schematic |
-| model settling time to 0.025% against the transistors | at most 10 | 1.81 | % | tt | 1.81 | 1.81 | met on the schematic |
+| error of the 20th sample after a supply ramp | at most 0.025 | 0.00033 | % | ss_cold | 1e-05 | 0.00033 | met on the schematic |
+| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -85.38 | dBc | ff_cold | -112.69 | -85.38 | met on the schematic |
+| THD under mismatch | at most -70 | -93.49 | dBc | tt sample 4 | -105.9 | -93.49 | met on the schematic |
+| THD at the typical corner | at most -80 | -112.69 | dBc | tt | -112.69 | -112.69 | met on the schematic (stretch) |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.18 | uV | ff_hot | 55.93 | 77.18 | met on the schematic |
+| dynamic range on the model, 4096-point spectrum | at least 66 | 67.196 | dB | ff_hot | 67.196 | 69.993 | met on the schematic |
+| model settling time to 0.025% against the transistors | at most 10 | 1.2 | % | tt | 1.2 | 1.2 | met on the schematic |
 | least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 115.6 | mV | ss_hot | 115.6 | 320.5 | met on the schematic |
 
 The 4 MS/s mode, with `fast` high, is judged by rows of the project's own, each with the limit and the
@@ -83,25 +79,25 @@ corners of its 2 MS/s row, with mismatch at tt; the mode change is judged at eve
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | closed-loop gain, full-scale steps, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9994 | met on the schematic |
-| closed-loop gain under mismatch, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9958 |  | tt sample 8 | 3.9958 | 4.0009 | met on the schematic |
-| settling error 115 ns into amplification, full-scale step, 4 MS/s mode | at most 0.025 | 0.003156 | % | ss_hot | 4.3e-05 | 0.003156 | met on the schematic |
-| supply current including the reference, 4 MS/s mode | at most 2.4 | 1.9577 | mA | tt | 1.9577 | 1.9577 | met on the schematic |
-| open-loop DC gain, worst of -1, 0 and +1 V differential output, 4 MS/s mode | at least 86 | 119.87 | dB | ff_cold | 119.87 | 127.59 | met on the schematic |
-| main loop phase margin, amplification phase, 4 MS/s mode | at least 60 | 91.25 | deg | ff_cold | 91.25 | 96.13 | met on the schematic |
+| closed-loop gain under mismatch, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9965 |  | tt sample 1 | 3.9965 | 4.0005 | met on the schematic |
+| settling error 115 ns into amplification, full-scale step, 4 MS/s mode | at most 0.025 | 0.003151 | % | ss_hot | 0.000135 | 0.003151 | met on the schematic |
+| supply current including the reference, 4 MS/s mode | at most 2.4 | 1.9576 | mA | tt | 1.9576 | 1.9576 | met on the schematic |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output, 4 MS/s mode | at least 86 | 119.92 | dB | ff_cold | 119.92 | 129.76 | met on the schematic |
+| main loop phase margin, amplification phase, 4 MS/s mode | at least 60 | 91.45 | deg | ff_cold | 91.45 | 97.17 | met on the schematic |
 | main loop phase margin, sampling-phase reset, 4 MS/s mode | at least 50 | 71.87 | deg | ff_hot | 71.87 | 75.17 | met on the schematic |
-| NMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 73.97 | deg | ff_hot | 73.97 | 74.48 | met on the schematic |
-| PMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 77.99 | deg | ff_cold | 77.99 | 80.27 | met on the schematic |
+| NMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 73.97 | deg | ff_hot | 73.97 | 74.55 | met on the schematic |
+| PMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 77.73 | deg | ss_cold | 77.73 | 80.27 | met on the schematic |
 | main common-mode loop phase margin, worse of both phases, 4 MS/s mode | at least 45 | 90.69 | deg | ss_hot | 90.69 | 92.11 | met on the schematic |
-| NMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 68.34 | deg | ff_cold | 68.34 | 70.55 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 68.11 | deg | ss_cold | 68.11 | 70.55 | met on the schematic |
 | PMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 76.35 | deg | ff_cold | 76.35 | 78.28 | met on the schematic |
-| error of the sample 10 us after the start of a supply ramp against the sample 10 us later, 4 MS/s mode | at most 0.025 | 0 | % | tt | 0 | 0 | met on the schematic |
-| THD, 2 Vpp differential coherent tone, 64-point record, 4 MS/s mode | at most -70 | -85.5 | dBc | ff_cold | -114.04 | -85.5 | met on the schematic |
-| THD under mismatch, 4 MS/s mode | at most -70 | -97.88 | dBc | tt sample 1 | -109.65 | -97.88 | met on the schematic |
-| input-referred sampled noise, differential rms, estimate from .noise and kT/C, 4 MS/s mode | at most 85 | 79.11 | uV | ff_hot | 63.71 | 79.11 | met on the schematic |
+| error of the sample 10 us after the start of a supply ramp against the sample 5 us later, 4 MS/s mode | at most 0.025 | 0.00073 | % | ff_cold | 0 | 0.00073 | met on the schematic |
+| THD, 2 Vpp differential coherent tone, 64-point record, 4 MS/s mode | at most -70 | -85.56 | dBc | ff_cold | -113.84 | -85.56 | met on the schematic |
+| THD under mismatch, 4 MS/s mode | at most -70 | -93.67 | dBc | tt sample 4 | -106.37 | -93.67 | met on the schematic |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C, 4 MS/s mode | at most 85 | 79.14 | uV | ff_hot | 56.96 | 79.14 | met on the schematic |
 | least vds - vdsat of the main cascodes, booster output devices, booster tails and the ota tail at -1, 0 and +1 V output, 4 MS/s mode | at least 100 | 139.4 | mV | ss_hot | 139.4 | 337.5 | met on the schematic |
-| dynamic range on the model, 4096-point spectrum, 4 MS/s mode | at least 66 | 66.982 | dB | ff_hot | 66.982 | 68.862 | met on the schematic |
-| model settling time to 0.025% against the transistors, 4 MS/s mode | at most 10 | 1.96 | % | tt | 1.96 | 1.96 | met on the schematic |
-| error of the third conversion after a change of the mode pin against the same input's settled conversion in the new mode, worst of four changes | at most 0.025 | 0.002898 | % | ss_hot | 0.000714 | 0.002898 | met on the schematic |
+| dynamic range on the model, 4096-point spectrum, 4 MS/s mode | at least 66 | 66.979 | dB | ff_hot | 66.979 | 69.835 | met on the schematic |
+| model settling time to 0.025% against the transistors, 4 MS/s mode | at most 10 | 1.38 | % | tt | 1.38 | 1.38 | met on the schematic |
+| error of the third conversion after a change of the mode pin against the same input's settled conversion in the new mode, worst of four changes | at most 0.025 | 0.003011 | % | ss_hot | 0.00064 | 0.003011 | met on the schematic |
 
 The drawn core on its own (signoff/core.toml): zero DRC errors, an LVS match, capacitance
 extraction, and this row on the extraction with the schematic bias generator, in the same run.
@@ -210,7 +206,11 @@ clocked circuit's periodic state, the last period plus a bound on the drift stil
 fell back on ngspice's transient method.
 
 The benches that instantiate the core whole get its extraction (capacitances, from signoff's
-extraction of build/gds/core.gds); headroom and the loop benches reach inside the core and use
+extraction of build/gds/core.gds), in which layout/core_fingers.py writes each set of parallel
+fingers as one device of m fingers with their total junction areas (`make fingers`). That is the
+same circuit with a quarter of the devices, and the transient benches run about three times
+faster on it. Under mismatch each merged device draws one width and length offset for all its
+fingers, as the schematic's devices do. headroom and the loop benches reach inside the core and use
 its blocks' schematics, as do the bias generator and the sampler in every bench. The loop benches
 carry the drawn core's capacitance, which benches/core_wires.py types out from the extraction
 into benches/core_wires.spice (`make wires-update`); signoff holds that copy equal to one typed out
@@ -226,7 +226,7 @@ signed off. There are two configurations:
 
 | Configuration | What it judges |
 |---|---|
-| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, with the limits and corners of the 2 MS/s rows, and the mode change at every corner; the planted faults, each aimed at the shortest row that catches it: the crossed booster (function_tt), the stuck booster (dc_gain), the fast-line pull-up of the wrong polarity (settling_fast), and two aimed at the model (model_agreement): the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
+| signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, with the limits and corners of the 2 MS/s rows, and the mode change at every corner; the planted faults, each aimed at the shortest row that catches it: the crossed booster and the stuck booster (function_tt), the fast-line pull-up of the wrong polarity (settling_fast), and two aimed at the model (model_agreement): the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
 
 What is not met yet is listed in signoff/pending, which CI prints.
@@ -239,6 +239,8 @@ lines. Their tests type out small layouts that must pass and fail each rule.
 |---|---|
 | `make` | the core's layout, then the settle bench of the whole stage at tt, figures printed |
 | `make layout` | build/gds/core.gds from layout/core.py |
+| `make extraction` | Magic's extraction of the drawn core, matched with its schematic, into build/extracted |
+| `make fingers` | that extraction with each set of parallel fingers as one device, into build/fingers, which the stage's benches simulate |
 | `make wires` | the drawn core's capacitance for the loop benches, typed out into build/wires; `make wires-update` copies it to benches/ |
 | `make test` | tests of the measurement package and of the layout checks |
 | `make rules` | the layout checks on build/gds/core.gds |
