@@ -711,9 +711,10 @@ the worst gain under mismatch read 3.9958 and 3.9965, the worst THD under mismat
 -93.49 dBc, and the offset, a row with no limit, 4.83 and 9.30 mV sigma of eight samples.
 
 With these cuts the clean-clone CI run of commit 6015b49 took 33.1 minutes (1984 s) on 8 cores,
-of which the stage's rows took 28 minutes and the planted faults 3.3. The longest runs were thd at
-202 to 263 s, the model at 199 to 248 s and thd_fast at 194 to 211 s. Before the merged netlist the
-landing CI of commit 5e6a3d7 had taken 82.5 minutes (4950 s).
+and that of commit 7a8010d, with the stuck booster aimed at function_tt, 29.5 minutes (1769 s), of
+which the stage's rows took 25 minutes and the planted faults 2.9. The longest runs were thd at
+169 to 273 s, the model at 199 to 236 s and thd_fast at 142 to 196 s. Before the merged netlist
+the landing CI of commit 5e6a3d7 had taken 82.5 minutes (4950 s).
 
 Cuts that were tried and not kept:
 

@@ -290,6 +290,6 @@ corner of that configuration unless its row names fewer.
        start-up at 5 ns with a reference sample 5 us after the early one, the model's own settle
        run only at tt, both booster slips aimed at function_tt, and the extracted core simulated
        with each set of parallel fingers as one device, which cut a thd run from 720 to 263 s.
-       The clean-clone CI run of commit 6015b49 took 33.1 minutes.
+       The clean-clone CI run of commit 7a8010d took 29.5 minutes.
      - the time of the clean-clone CI run, in the README; the before and after figures of each
        cut in the design notes
