@@ -55,18 +55,19 @@ def transistor(fields):
 
 
 def merged(lines):
-    sets, kept, out = {}, 0, []
+    sets, fingers, kept, out = {}, 0, 0, []
     for line in lines:
         fields = line.split()
         device = transistor(fields)
         if fields and fields[0].lower() == ".ends":
-            for n, ((model, d, g, s, b, w, l, rest), fingers) in enumerate(sets.items()):
-                mean = {key: sum(finger[key] for finger in fingers) / len(fingers) for key in JUNCTION}
+            for n, ((model, d, g, s, b, w, l, rest), members) in enumerate(sets.items()):
+                mean = {key: sum(finger[key] for finger in members) / len(members) for key in JUNCTION}
                 out.append(f"XF{n} {d} {g} {s} {b} {model} ad={mean['ad']:.6g} pd={mean['pd']:.6g} "
-                           f"as={mean['as']:.6g} ps={mean['ps']:.6g} w={w} l={l} m={len(fingers)} {rest}".rstrip())
+                           f"as={mean['as']:.6g} ps={mean['ps']:.6g} w={w} l={l} m={len(members)} {rest}".rstrip())
             out.append(line)
             sets = {}
         elif device:
+            fingers += 1
             d, g, s, b, model, parameters = device
             areas = {key: value(parameters[key]) for key in JUNCTION}
             if min(areas.values()) <= 0:
@@ -80,18 +81,18 @@ def merged(lines):
             sets.setdefault((model, d, g, s, b, parameters["w"], parameters["l"], rest), []).append(areas)
         else:
             out.append(line)
-    return out, kept
+    if sets:
+        raise SystemExit("core_fingers: the extraction's transistors are not closed by .ends, so none is written")
+    return out, fingers, kept
 
 
 def main(source, target):
     source, target = Path(source), Path(target)
     if not source.is_file():
         raise SystemExit(f"core_fingers: {source} is missing; run `signoff extract signoff/core.toml core` first")
-    lines = source.read_text().splitlines()
-    fingers = sum(1 for line in lines if transistor(line.split()))
+    out, fingers, kept = merged(source.read_text().splitlines())
     if not fingers:
         raise SystemExit(f"core_fingers: {source} holds no kit transistor, so it is no extraction of the core")
-    out, kept = merged(lines)
     devices = kept + sum(1 for line in out if line.startswith("XF"))
     target.parent.mkdir(parents=True, exist_ok=True)
     header = [f"* the drawn core's extraction by Magic ({source.name}) with parallel fingers as one device each,",

@@ -30,6 +30,7 @@ def test_fingers_become_one_device_with_their_total_junctions(tmp_path):
     source.write_text(MAGIC)
     core_fingers.main(source, target)
     lines = target.read_text().splitlines()
+    assert "5 fingers in 3 devices, 1 of them kept as drawn" in lines[1]
     merged = [line for line in lines if line.startswith("XF")]
     assert len(merged) == 2
     three = parameters(next(line for line in merged if "l=0.5u" in line))
@@ -48,6 +49,13 @@ def test_a_file_with_no_transistor_is_refused(tmp_path):
     source = tmp_path / "core.spice"
     source.write_text(".subckt core a b\nCw0 a b 1f\n.ends core\n")
     with pytest.raises(SystemExit, match="no kit transistor"):
+        core_fingers.main(source, tmp_path / "out.spice")
+
+
+def test_transistors_left_open_by_ends_are_refused(tmp_path):
+    source = tmp_path / "core.spice"
+    source.write_text(MAGIC.replace(".ends core\n", ""))
+    with pytest.raises(SystemExit, match="not closed by .ends"):
         core_fingers.main(source, tmp_path / "out.spice")
 
 

@@ -25,8 +25,8 @@ def high(t, spans, early=0.0):
 
 
 def record(folder, output):
-    """A settle record whose differential output in each amplification phase is
-    ``output(t, start, step)``, with the step from the last phase's value to four times the input."""
+    """A settle record whose differential output from the start of each amplification phase is
+    ``output(t, start, final, before)``, a step from the last phase's value to four times the input."""
     t = np.arange(0, 5600e-9, STEP)
     inputs = [(-1) ** (n + 1) * FULL_SCALE for n in range(6)] + [0.0]
     vin = np.zeros_like(t)
