@@ -28,12 +28,14 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 ## Results
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
-made on a clean clone of commit 7a8010d with an empty HOME, over the five corners and the mismatch
+made on a clean clone of commit 5bbfeab with an empty HOME, over the five corners and the mismatch
 samples. Every row of both modes is met at every corner of its row. signoff/core.toml ended
 SIGNOFF PASS, and signoff/notaboost.toml ended SIGNOFF OPEN, whose one open item is the listed miss
-of the open Cs unit; the other four planted slips were caught. The whole run took 29.5 minutes
-(1769 s) on 8 cores, 25 of them the stage's rows and 2.9 the planted faults. Its longest runs were
-thd at 169 to 273 s each, the model at 199 to 236 s and thd_fast at 142 to 196 s.
+of the open Cs unit; the other four planted slips were caught. The whole run took 29.2 minutes
+(1751 s) on 8 cores, 24.2 of them the stage's rows and 3.3 the planted faults. Its longest runs
+were thd at 197 to 240 s each, the model at 168 to 213 s and model_fast at 144 to 203 s. The
+clean-clone run of commit 7a8010d, from which the datasheet's tables come, gave the same tables
+in 29.5 minutes.
 
 signoff labels the stage's rows "on the schematic" because the bias generator and the sampler are
 not drawn. The core in them is the extraction of the drawn core wherever a bench instantiates it
