@@ -2,7 +2,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from draw import (Band, Caps, Island, Mos, Row, Skip, Spacer, alternating, build, columns, crossings, ended,
+from draw import (Band, Caps, Island, Mos, Row, Skip, Spacer, alternating, build, clashes, columns, ended,
                   enclosed, index, inner_pairs, signal_pairs, start, unit, write)
 
 arguments = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
@@ -215,7 +215,7 @@ def problems():
             if count_p != count_n or abs(xp - xn) > CENTROID_LIMIT or abs(yp - yn) > CENTROID_LIMIT:
                 found.append(f"{gate} drives {net} with {count_p} fingers at {xp:.2f}, {yp:.2f} um and "
                              f"{PARTNER[net]} with {count_n} at {xn:.2f}, {yn:.2f} um")
-    return found + crossings()
+    return found + clashes()
 
 
 if __name__ == "__main__":

@@ -465,7 +465,7 @@ def build(stack, ports):
         top.shapes(layout.layer(*LABEL)).insert(pya.DText(net, pya.DTrans(columns[net][0], ys[len(ys) // 2])))
 
 
-def crossings():
+def clashes():
     found = []
     seen = defaultdict(int)
     for channel in channels:

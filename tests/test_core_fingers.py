@@ -45,34 +45,23 @@ def test_fingers_become_one_device_with_their_total_junctions(tmp_path):
     assert lines[-1] == ".ends core"
 
 
-def test_a_file_with_no_transistor_is_refused(tmp_path):
-    source = tmp_path / "core.spice"
-    source.write_text(".subckt core a b\nCw0 a b 1f\n.ends core\n")
-    with pytest.raises(SystemExit, match="no kit transistor"):
-        core_fingers.main(source, tmp_path / "out.spice")
+# each text is refused with the message given
+BAD = {
+    "no transistor": (".subckt core a b\nCw0 a b 1f\n.ends core\n", "no kit transistor"),
+    "no .ends": (MAGIC.replace(".ends core\n", ""), "not closed by .ends"),
+    "a parameter twice": (MAGIC.replace("ad=3p pd=8u", "ad=3p pd=8u pd=4u"), "twice"),
+    "no number": (MAGIC.replace("ad=2p", "ad=2q"), "can't read"),
+}
 
 
-def test_transistors_left_open_by_ends_are_refused(tmp_path):
+@pytest.mark.parametrize("text, message", BAD.values(), ids=BAD.keys())
+def test_a_bad_extraction_is_refused(tmp_path, text, message):
     source = tmp_path / "core.spice"
-    source.write_text(MAGIC.replace(".ends core\n", ""))
-    with pytest.raises(SystemExit, match="not closed by .ends"):
+    source.write_text(text)
+    with pytest.raises(SystemExit, match=message):
         core_fingers.main(source, tmp_path / "out.spice")
 
 
 def test_a_missing_extraction_is_refused(tmp_path):
     with pytest.raises(SystemExit, match="is missing"):
         core_fingers.main(tmp_path / "core.spice", tmp_path / "out.spice")
-
-
-def test_a_parameter_given_twice_is_refused(tmp_path):
-    source = tmp_path / "core.spice"
-    source.write_text(MAGIC.replace("ad=3p pd=8u", "ad=3p pd=8u pd=4u"))
-    with pytest.raises(SystemExit, match="twice"):
-        core_fingers.main(source, tmp_path / "out.spice")
-
-
-def test_a_value_that_is_no_number_is_refused(tmp_path):
-    source = tmp_path / "core.spice"
-    source.write_text(MAGIC.replace("ad=2p", "ad=2q"))
-    with pytest.raises(SystemExit, match="can't read"):
-        core_fingers.main(source, tmp_path / "out.spice")
