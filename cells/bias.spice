@@ -112,30 +112,4 @@ xrfmf cmdf vbnf vss rhigh w=0.5u l=2u
 * held at vss while the mode is off
 xdnf vbnf fastb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* estimated wire loads
-cwvbp vbp vss 20f $ estimated wire load
-cwvbpf vbpf vss 20f $ estimated wire load
-cwvbcm vbcm vss 20f $ estimated wire load
-cwvbnf vbnf vss 20f $ estimated wire load
-cwvbcn vbcn vss 15f $ estimated wire load
-cwvbcp vbcp vss 15f $ estimated wire load
-cwibn ibn vss 15f $ estimated wire load
-cwibp ibp vss 15f $ estimated wire load
-cwvbn vbn vss 10f $ estimated wire load
-cwiref iref vss 10f $ estimated wire load
-cwpnd pnd vss 5f $ estimated wire load
-cwnlev nlev vss 5f $ estimated wire load
-cwplev plev vss 5f $ estimated wire load
-cwpm pm vss 5f $ estimated wire load
-cwcmd cmd vss 5f $ estimated wire load
-cwnm nm vss 5f $ estimated wire load
-cwmpf mpf vss 5f $ estimated wire load
-cwpmf pmf vss 5f $ estimated wire load
-cwcmdf cmdf vss 5f $ estimated wire load
-cwvbcpf vbcpf vss 5f $ estimated wire load
-cwvbcnf vbcnf vss 5f $ estimated wire load
-cwnmf nmf vss 5f $ estimated wire load
-cwnbn nbn vss 5f $ estimated wire load
-cwpbp pbp vss 5f $ estimated wire load
-
 .ends bias

@@ -1,20 +1,33 @@
 .subckt sampler vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 
+* capacitor array: 0.5 pF cap_cmim units, so that every capacitor of both sides has two or more
+* units and all four share the array's centroid (a 1 pF Cf would be one unit, and two such units
+* can't both sit at the centre); the units and their dummy ring are drawn by layout/sampler.py
 * sampling capacitors, p side
-xcsp1 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit, four units make cs = 4*cf
-xcsp2 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
-xcsp3 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
-xcsp4 xp bp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+xcsp1 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit, eight units make cs = 4*cf
+xcsp2 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsp3 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsp4 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsp5 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsp6 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsp7 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsp8 xp bp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
 
 * sampling capacitors, n side
-xcsn1 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit, four units make cs = 4*cf
-xcsn2 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
-xcsn3 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
-xcsn4 xn bn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF unit
+xcsn1 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit, eight units make cs = 4*cf
+xcsn2 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsn3 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsn4 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsn5 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsn6 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsn7 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcsn8 xn bn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
 
-* feedback and output capacitors
-xcfp yp outp cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, sets gain 4 with cs
-xcfn yn outn cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, sets gain 4 with cs
+* feedback capacitors, two units a side, and the output loads beside the array
+xcfp1 yp outp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit, two make cf = 1 pF, which sets gain 4 with cs
+xcfp2 yp outp cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcfn1 yn outn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
+xcfn2 yn outn cap_cmim w=18.26e-6 l=18.26e-6 $ 0.5 pF unit
 xcxp outp vss cap_cmim w=36.5e-6 l=36.5e-6 $ 2.0 pF fixed output load, sized for the noise at 85 C with bcs capacitors; the 0.01 % settling at 150 ns still holds at ss_hot
 xcxn outn vss cap_cmim w=36.5e-6 l=36.5e-6 $ 2.0 pF fixed output load
 
@@ -60,17 +73,5 @@ xmdnp adcp p2eb adcp vss sg13_hv_nmos w=1u l=0.45u ng=1 $ half of xmanp, the spl
 xmdpp adcp p2e adcp vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ half of xmapp
 xmdnn adcn p2eb adcn vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xmdnp
 xmdpn adcn p2e adcn vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ as xmdpp
-
-* estimated wire loads
-cwbp bp vss 5f $ estimated wire load
-cwbn bn vss 5f $ estimated wire load
-cwxp xp vss 5f $ estimated wire load
-cwxn xn vss 5f $ estimated wire load
-cwyp yp vss 5f $ estimated wire load
-cwyn yn vss 5f $ estimated wire load
-cwop outp vss 10f $ estimated wire load
-cwon outn vss 10f $ estimated wire load
-cwap adcp vss 5f $ estimated wire load
-cwan adcn vss 5f $ estimated wire load
 
 .ends sampler
