@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np
 
 from notaboost import MeasureError, phase_margin, read_wrdata
+from notaboost.wrdata import read_printed
 from notaboost.model import Stage, figures, spectrum_dbfs
 
 import dcgain_post
@@ -122,23 +123,6 @@ def half(table, positive, negative, frequency, drive=0.5):
     return -(at(table, positive, frequency) - at(table, negative, frequency)) / 2 / drive
 
 
-def printed(path, names):
-    """Values that ngspice's print wrote as 'name = value' lines."""
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        if "=" in line:
-            name, value = line.split("=", 1)
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise MeasureError(f"{path}: unreadable line '{line}'") from None
-    if missing := [name for name in names if name not in values or not math.isfinite(values[name])]:
-        raise MeasureError(f"{path} has no value for {', '.join(missing)}")
-    return values
-
-
 def core_parameters(folder):
     gm_run = read_wrdata(folder / "model_gm.dat")
     frequency = gm_run["frequency"]
@@ -161,7 +145,7 @@ def core_parameters(folder):
 
     currents = []
     for sign in ("p", "n"):
-        values = printed(folder / f"model_slew_{sign}.txt", ["i(voutp)", "i(voutn)"])
+        values = read_printed(folder / f"model_slew_{sign}.txt", ["i(voutp)", "i(voutn)"])
         currents.append(abs(values["i(voutp)"] - values["i(voutn)"]) / 2)
     return {"gm": gm, "f2": second_pole, "cin": cin, "cout": cout, "i_max": min(currents)}
 

@@ -100,3 +100,21 @@ def read_wrdata(path, names=None):
         else:
             result[name] = data[:, column].copy()
     return result
+
+
+def read_printed(path, names):
+    """Values that ngspice's print wrote as 'name = value' lines; every name must have a finite one."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if "=" in line:
+            name, value = line.split("=", 1)
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line '{line}'") from None
+    if missing := [name for name in names if name not in values or not math.isfinite(values[name])]:
+        raise MeasureError(f"{path} has no value for {', '.join(missing)}")
+    return values
