@@ -2,7 +2,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS ?= build/gds/core.gds
+DRAWN := core sampler bias
+GDS ?= $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all stage test check build layout extraction fingers rules signoff pending crossings views wires wires-update datasheet clean
 
@@ -23,14 +24,15 @@ check: build test rules
 build: layout wires fingers
 	$(PYTHON) -m compileall -q notaboost benches rules layout crossings
 
-# the core's layout, drawn by its script with the kit's PCells
+# the drawn blocks' layouts, each drawn by its script with the kit's PCells
 layout:
-	$(PYTHON_EXE) layout/core.py $(GDS)
+	@for cell in $(DRAWN); do echo "$(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds"; \
+		$(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 # the project's own checks of LU.b and of the space beside wide metal lines
 rules:
-	@test -f $(GDS) || { echo "rules: $(GDS) is missing" >&2; exit 1; }
-	$(PYTHON_EXE) rules/check.py $(GDS)
+	@for gds in $(GDS); do test -f $$gds || { echo "rules: $$gds is missing" >&2; exit 1; }; \
+		echo "$(PYTHON_EXE) rules/check.py $$gds"; $(PYTHON_EXE) rules/check.py $$gds || exit 1; done
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -47,14 +49,16 @@ pending:
 crossings: fingers
 	$(PYTHON) crossings/run.py
 
-# Magic's extraction of the drawn core, matched with its schematic
+# Magic's extraction of each drawn block, matched with its schematic
 extraction: layout
-	$(SIGNOFF) extract signoff/core.toml core
+	@for cell in $(DRAWN); do echo "$(SIGNOFF) extract signoff/$$cell.toml $$cell"; \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
 
-# the drawn core's extraction with its parallel fingers as one device each, which the stage's
-# benches simulate (the extracted key of core in signoff/notaboost.toml)
+# the drawn blocks' extractions with their parallel fingers as one device each, which the stage's
+# benches simulate (the extracted keys in signoff/notaboost.toml)
 fingers: extraction
-	$(PYTHON) layout/core_fingers.py build/extracted/core.spice build/fingers/core.spice
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/fingers/$$cell.spice || exit 1; done
 
 # the drawn core's capacitance for the loop benches, typed out from its extraction into build/;
 # signoff holds the committed copy in benches/ equal to it, and `make wires-update` renews that copy

@@ -1,10 +1,10 @@
-# generates doc/core_layout.png from build/gds/core.gds: klayout -zz -r layout/png.py
+# generates doc/CELL_layout.png from build/gds/CELL.gds: klayout -zz -rd cell=CELL -r layout/png.py
 import os
 
 import pya
 
-SOURCE = "build/gds/core.gds"
-TARGET = "doc/core_layout.png"
+SOURCE = f"build/gds/{cell}.gds"  # noqa: F821, given by -rd
+TARGET = f"doc/{cell}_layout.png"  # noqa: F821
 LONGEST = 800
 
 view = pya.LayoutView()

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
-import core_fingers
+import fingers
 
 # three fingers of one device in Magic's form, the middle one turned end for end, a finger of
 # another length, a shorted dummy with a zero source area, and a wiring capacitor
@@ -28,7 +28,7 @@ def parameters(line):
 def test_fingers_become_one_device_with_their_total_junctions(tmp_path):
     source, target = tmp_path / "core.spice", tmp_path / "out" / "core.spice"
     source.write_text(MAGIC)
-    core_fingers.main(source, target)
+    fingers.main(source, target)
     lines = target.read_text().splitlines()
     assert "5 fingers in 3 devices, 1 of them kept as drawn" in lines[1]
     merged = [line for line in lines if line.startswith("XF")]
@@ -59,9 +59,9 @@ def test_a_bad_extraction_is_refused(tmp_path, text, message):
     source = tmp_path / "core.spice"
     source.write_text(text)
     with pytest.raises(SystemExit, match=message):
-        core_fingers.main(source, tmp_path / "out.spice")
+        fingers.main(source, tmp_path / "out.spice")
 
 
 def test_a_missing_extraction_is_refused(tmp_path):
     with pytest.raises(SystemExit, match="is missing"):
-        core_fingers.main(tmp_path / "core.spice", tmp_path / "out.spice")
+        fingers.main(tmp_path / "core.spice", tmp_path / "out.spice")

@@ -1,9 +1,9 @@
-"""Types out the drawn core's extraction with each set of parallel fingers as one device of m
+"""Types out a drawn block's extraction with each set of parallel fingers as one device of m
 fingers, for the stage's benches (generated netlist; this script is its generator).
 
-Magic writes every finger of the drawn core as a device of its own, 405 transistors that are 99
-devices once each set of parallel fingers is one, and the stage's transient benches spent most of
-their time evaluating them. Fingers with the same model, w and l whose gate, bulk and pair of
+Magic writes every finger of a drawn block as a device of its own (405 transistors in the core,
+99 devices once each set of parallel fingers is one), and the stage's transient benches spent most
+of their time evaluating them. Fingers with the same model, w and l whose gate, bulk and pair of
 source and drain nets are the same are one device in parallel, and the kit's transistor scales
 every current and charge by m. The merged device carries the mean of its fingers' junction
 areas and perimeters, so each junction keeps the total that Magic extracted: with ad_i, pd_i of
@@ -21,7 +21,7 @@ Under mismatch a merged device draws one threshold offset with the sigma of its 
 separate fingers do on average, and one width and length offset for all its fingers, as the
 schematic's device does; Magic's separate fingers each draw their own.
 
-usage: core_fingers.py MAGIC_EXTRACTION OUTPUT
+usage: fingers.py MAGIC_EXTRACTION OUTPUT
 """
 
 import re
@@ -35,7 +35,7 @@ JUNCTION = ("ad", "as", "pd", "ps")
 def value(text):
     found = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([munpf]?)", text)
     if not found:
-        raise SystemExit(f"core_fingers: can't read the value {text!r}")
+        raise SystemExit(f"fingers: can't read the value {text!r}")
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
@@ -46,10 +46,10 @@ def transistor(fields):
     pairs = [field.split("=", 1) for field in fields[6:]]
     parameters = dict(pairs)
     if len(parameters) != len(pairs):
-        raise SystemExit(f"core_fingers: a parameter is given twice: {' '.join(fields)}")
+        raise SystemExit(f"fingers: a parameter is given twice: {' '.join(fields)}")
     missing = [key for key in (*JUNCTION, "w", "l") if key not in parameters]
     if missing or "m" in parameters or "ng" in parameters:
-        raise SystemExit(f"core_fingers: a finger of Magic's form was expected, with no m or ng and with "
+        raise SystemExit(f"fingers: a finger of Magic's form was expected, with no m or ng and with "
                          f"{' '.join(JUNCTION)} w l: {' '.join(fields)}")
     return (*fields[1:6], parameters)
 
@@ -82,23 +82,23 @@ def merged(lines):
         else:
             out.append(line)
     if sets:
-        raise SystemExit("core_fingers: the extraction's transistors are not closed by .ends, so none is written")
+        raise SystemExit("fingers: the extraction's transistors are not closed by .ends, so none is written")
     return out, fingers, kept
 
 
 def main(source, target):
     source, target = Path(source), Path(target)
     if not source.is_file():
-        raise SystemExit(f"core_fingers: {source} is missing; run `signoff extract signoff/core.toml core` first")
+        raise SystemExit(f"fingers: {source} is missing; run `make extraction` first")
     out, fingers, kept = merged(source.read_text().splitlines())
     if not fingers:
-        raise SystemExit(f"core_fingers: {source} holds no kit transistor, so it is no extraction of the core")
+        raise SystemExit(f"fingers: {source} holds no kit transistor, so it is no extraction of a drawn block")
     devices = kept + sum(1 for line in out if line.startswith("XF"))
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = [f"* the drawn core's extraction by Magic ({source.name}) with parallel fingers as one device each,",
-              f"* typed out by layout/core_fingers.py: {fingers} fingers in {devices} devices, {kept} of them kept as drawn"]
+    header = [f"* Magic's extraction of a drawn block ({source.name}) with parallel fingers as one device each,",
+              f"* typed out by layout/fingers.py: {fingers} fingers in {devices} devices, {kept} of them kept as drawn"]
     target.write_text("\n".join(header + out) + "\n")
-    print(f"core_fingers: {fingers} fingers in {devices} devices -> {target}")
+    print(f"fingers: {fingers} fingers in {devices} devices -> {target}")
 
 
 if __name__ == "__main__":
