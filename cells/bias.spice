@@ -49,7 +49,7 @@ xpbp pbp vbp vdd vdd sg13_hv_pmos w=16u l=6u ng=1
 xpbpc ibp vbcp pbp vdd sg13_hv_pmos w=5.95u l=0.5u ng=1
 
 * reference line filter
-* 33 kohm behind the diode's 25 kohm into 0.5 pF and 0.9 pF of mirror gates, about 80 ns. The
+* 36 kohm behind the diode's 25 kohm into 0.5 pF and 0.9 pF of mirror gates, about 85 ns. The
 * line feeds mirrors only and is never switched, so a slow line costs nothing; it takes the
 * reference and diode noise off every mirror and holds against the drain step of the fast mirror
 * when the mode changes.
@@ -57,7 +57,7 @@ xrfn iref vbn vss rhigh w=0.5u l=11u
 xcfn vbn vss cap_cmim w=18.26u l=18.26u
 
 * tail and top-source line filter
-* 33 kohm behind the diode's 25 kohm into 0.5 pF and about 3.6 pF of gates (26 fingers and the
+* 36 kohm behind the diode's 25 kohm into 0.5 pF and about 3.6 pF of gates (26 fingers and the
 * mirrors), about 250 ns. The line is never switched, so it can be this slow; it averages the kick
 * that the tail node and the cascode sources give through the fingers' overlap, and the capacitor
 * to vdd keeps the source-gate voltage when the supply moves with the stage's current
@@ -65,8 +65,8 @@ xrfp pnd vbp vss rhigh w=0.5u l=11u
 xcfp vdd vbp cap_cmim w=18.26u l=18.26u
 
 * sink line filter
-* 33 kohm behind the replica diode's 4 kohm into 0.5 pF and 0.5 pF of fixed-half sink gates,
-* about 35 ns. vbcm is also the refresh level of vctl, so the charge that the refresh capacitors
+* 36 kohm behind the replica diode's 4 kohm into 0.5 pF and 0.5 pF of fixed-half sink gates,
+* about 40 ns. vbcm is also the refresh level of vctl, so the charge that the refresh capacitors
 * return in every p2 must be gone well within the 119 ns phase of the 4 MS/s mode
 xrfm cmd vbcm vss rhigh w=0.5u l=11u
 xcfm vbcm vss cap_cmim w=18.26u l=18.26u
@@ -96,7 +96,7 @@ xpmpf pmf vbpf vdd vdd sg13_hv_pmos w=16u l=2u ng=1
 xpmcf cmdf vbcpf pmf vdd sg13_hv_pmos w=35.7u l=0.5u ng=3
 xnmcf cmdf vbcnf nmf vss sg13_hv_nmos w=14.3u l=0.5u ng=2
 xnmf nmf cmdf vss vss sg13_hv_nmos w=10.6u l=2u ng=2
-* The copy's cascodes take their gates through 33 kohm and 0.5 pF, about 16 ns, from vbcp and
+* The copy's cascodes take their gates through 36 kohm and 0.5 pF, about 18 ns, from vbcp and
 * vbcn, because their channel charge comes and goes with the mode and kicked the running lines.
 * With the gates on the lines directly vbcn moved 157 mV and nlev 115 mV at ss_hot; the local
 * capacitors take the charge and return it slowly.
@@ -104,9 +104,9 @@ xrcpf vbcp vbcpf vss rhigh w=0.5u l=11u
 xccpf vdd vbcpf cap_cmim w=18.26u l=18.26u
 xrcnf vbcn vbcnf vss rhigh w=0.5u l=11u
 xccnf vbcnf vss cap_cmim w=18.26u l=18.26u
-* 6 kohm behind the diode's 4 kohm into the 0.9 pF of the 26 added sink gates, about 9 ns, so the
+* 7 kohm behind the diode's 4 kohm into the 0.9 pF of the 26 added sink gates, about 10 ns, so the
 * added sinks follow the fast sources while both turn on; the folding nodes take any difference
-* and the output common mode runs off. With the first cut's 33 kohm the line was still 30 mV low
+* and the output common mode runs off. With the first cut's 36 kohm (11 um) the line was still 30 mV low
 * one fast period after the change at ss_cold. Its noise is common to both sides.
 xrfmf cmdf vbnf vss rhigh w=0.5u l=2u
 * held at vss while the mode is off
