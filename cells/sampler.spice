@@ -56,8 +56,12 @@ xmrnn yn p1 outn vss sg13_hv_nmos w=16u l=0.45u ng=2 $ as xmrnp
 xmrpn yn p1b outn vdd sg13_hv_pmos w=4u l=0.4u ng=1 $ as xmrpp
 
 * sbb, bottom plate short
-xmbn bp p2 bn vss sg13_hv_nmos w=40u l=0.45u ng=8 $ four times the first cut for the same reason as sxy, sits inside the amplification loop
-xmbp bp p2b bn vdd sg13_hv_pmos w=40u l=0.4u ng=8 $ covers the upper input range where the nmos fades
+* Each switch is two mirrored halves, one with its drain on each plate. As one device of eight
+* fingers it put more junction on bp than on bn, which moved the two sides' gains 0.06 % apart.
+xmbn1 bp p2 bn vss sg13_hv_nmos w=20u l=0.45u ng=4 $ 40 um in all, four times the first cut for the same reason as sxy, sits inside the amplification loop
+xmbn2 bn p2 bp vss sg13_hv_nmos w=20u l=0.45u ng=4 $ mirror half
+xmbp1 bp p2b bn vdd sg13_hv_pmos w=20u l=0.4u ng=4 $ 40 um in all, covers the upper input range where the nmos fades
+xmbp2 bn p2b bp vdd sg13_hv_pmos w=20u l=0.4u ng=4 $ mirror half
 
 * sadc, output to adc sampling capacitor
 * sadc opens on p2e, 3 ns ahead of p2, because the kick of sxy and sbb opening would otherwise

@@ -1,0 +1,382 @@
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import draw
+from draw import (LEVEL, Band, Mos, Skip, Spacer, build, clashes, columns, drawn, index, layout, pcell, place,
+                  put, snap, start, write)
+import pya
+
+arguments = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
+if len(arguments) != 1:
+    raise SystemExit("usage: sampler.py OUT.gds")
+OUT = Path(arguments[0])
+
+PORTS = "vdd vss vinp vinn yp yn outp outn adcp adcn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb".split()
+SIDES = {"vinp": "vinn", "bp": "bn", "outp": "outn", "adcp": "adcn", "xp": "xn", "yp": "yn"}
+SIDES.update({negative: positive for positive, negative in SIDES.items()})
+
+# layers that draw.py leaves out
+for name, number in {"TopMetal2": (134, 0), "TopVia1": (125, 0), "TopVia2": (133, 0)}.items():
+    index[name] = layout.layer(*number)
+draw.SPACING["TopMetal2"] = 2.0
+
+# bands and thick oxide 47 um wide
+draw.HALF = 23.5
+start("sampler")
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def other(net):
+    return SIDES.get(net, net)
+
+
+def box(layer, x0, y0, x1, y1, net=None):
+    put(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)
+
+
+def stack(bottom, top_layer, x, y, net):
+    cell = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=1,
+                 vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    place(cell, x, y, net)
+    if top_layer == "TopMetal2":
+        drawn["TopMetal2"][net].append(pya.DBox(x - 1, y - 1, x + 1, y + 1))
+    # the stack's own Metal3 and Metal4 pads are below the minimum area
+    order = [*METALS, "TopMetal2"]
+    for layer in ("Metal3", "Metal4"):
+        if order.index(bottom) < order.index(layer) < order.index(top_layer):
+            put(layer, x - 0.21, y - 0.21, x + 0.21, y + 0.21, net)
+
+
+# switch rows
+
+# A row whose drain channel takes its levels from a list, so that both halves stay mirror images
+# and the summing nodes keep an empty level between them and the outputs.
+class Row(draw.Row):
+    def __init__(self, parts, well=None, levels=None):
+        super().__init__(parts, well)
+        self.order = levels
+
+    def height(self):
+        size = super().height()
+        if self.order is None:
+            return size
+        spans = self.drains.spans()
+        level = {net: number for number, nets in enumerate(self.order) for net in nets}
+        if set(spans) != set(level):
+            raise SystemExit(f"sampler: row levels {sorted(level)} do not match its nets {sorted(spans)}")
+        for nets in self.order:
+            ranges = sorted(spans[net] for net in nets)
+            for (_, end), (start_x, _) in zip(ranges, ranges[1:]):
+                if end + 0.4 > start_x:
+                    raise SystemExit(f"sampler: nets {nets} overlap on one level")
+        self.drains.level, self.drains.levels = level, len(self.order)
+        self.above = 0.9 + LEVEL * (self.drains.levels - 1)
+        return snap(self.below + self.high + self.above)
+
+
+def mirror(device):
+    return Mos(device.kind, device.finger, device.length, [other(net) for net in reversed(device.strips)],
+               [other(net) for net in reversed(device.gates)])
+
+
+def halves(left, middle=None):
+    return [*left, *([Skip(middle)] if middle else []), *[mirror(device) for device in reversed(left)]]
+
+
+def alternate(first, second, fingers):
+    return [(first, second)[k % 2] for k in range(fingers + 1)]
+
+
+# sadc and its dummies, sin, and half of sbb on each side of the axis
+bottom_nmos = Row(halves([
+    Mos("n", 2, 0.45, ["outp", "adcp"], "p2e"),
+    Mos("n", 1, 0.45, ["adcp", "adcp"], "p2eb"),
+    Mos("n", 5, 0.45, alternate("vinp", "bp", 4), "p1"),
+    Mos("n", 5, 0.45, alternate("bp", "bn", 4), "p2"),
+]), levels=[["adcp", "adcn"], ["outp", "outn"], ["vinp", "vinn"], ["bp"], ["bn"]])
+bottom_pmos = Row(halves([
+    Mos("p", 2, 0.4, ["outp", "adcp", "outp"], "p2eb"),
+    Mos("p", 2, 0.4, ["adcp", "adcp"], "p2e"),
+    Mos("p", 10, 0.4, alternate("vinp", "bp", 4), "p1b"),
+    Mos("p", 5, 0.4, alternate("bp", "bn", 4), "p2b"),
+]), well="vdd", levels=[["adcp", "adcn"], ["outp", "outn"], ["vinp", "vinn"], ["bn"], ["bp"]])
+
+# sres, left of the yp column so that its output strips stay clear of it
+reset_nmos = Row(halves([Mos("n", 8, 0.45, ["outp", "yp", "outp"], "p1")], 8.0),
+                 levels=[["outp", "outn"], [], ["yp", "yn"]])
+reset_pmos = Row(halves([Mos("p", 4, 0.4, ["outp", "yp"], "p1b")], 9.76), well="vdd",
+                 levels=[["outp", "outn"], [], ["yp", "yn"]])
+
+# stop and sxy
+top_pmos = Row(halves([Mos("p", 2, 0.4, ["vcm", "xp"], "p1eb"), Mos("p", 2, 0.4, ["xp", "yp"], "p2b")]),
+               well="vdd", levels=[["vcm"], ["xp", "xn"], ["yp", "yn"]])
+top_nmos = Row(halves([Mos("n", 5, 0.45, ["vcm", "xp", "vcm"], "p1e"),
+                       Mos("n", 5, 0.45, alternate("xp", "yp", 8), "p2")]),
+               levels=[["vcm"], ["xp", "xn"], ["yp", "yn"]])
+
+switches = [
+    Band("p", "vss"), bottom_nmos, Band("p", "vss"), bottom_pmos, Band("n", "vdd", "vdd"), Spacer(1.0),
+    Band("p", "vss"), reset_nmos, Band("p", "vss"), reset_pmos, Band("n", "vdd", "vdd"),
+    top_pmos, Band("n", "vdd", "vdd"), Spacer(1.0), Band("p", "vss"), top_nmos, Band("p", "vss"),
+]
+
+# columns on Metal3, x in um, the n side mirrored
+columns.update({"p2": [0.0], "vss": [-24.5, 24.5], "vdd": [-25.5, 25.5]})
+for net, x in {"p2b": 2.0, "vcm": 8.0, "p1e": 9.5, "p1eb": 11.0, "p1": 12.5, "p1b": 13.5, "p2e": 15.0,
+               "p2eb": 16.0}.items():
+    columns[net] = [-x, x]
+for net, x in {"yp": 4.0, "xp": 6.5, "vinp": 17.5, "bp": 19.0, "outp": 20.5, "adcp": 22.0}.items():
+    columns[net], columns[other(net)] = [-x], [x]
+
+
+# capacitor array
+
+UNIT = 18.26
+PITCH = 23.0
+PLATE = UNIT / 2 + 0.6      # bottom plate, Metal5
+GRID = PLATE + 0.62         # inner edge of the vss grid around each unit
+COVER = GRID + 0.3          # top plate, TopMetal1
+FRAME = 3.0
+TRUNK = 4.0                 # top plate trunks on TopMetal2, either side of a column's centre
+LINES = {"bp": 4.0, "bn": -4.0, "out": 0.0}
+
+# Four rows of five units, with Cf in the centre column and a checkerboard of Cs around it that
+# is point-symmetric about the centre with the sides exchanged. Every top plate is grown over its
+# whole bottom plate and onto the vss grid, so that no other net sees a bottom plate from above.
+# This adds 2.9 fF to every unit alike and leaves Cs/Cf alone.
+ARRAY = {}
+for row in range(4):
+    for column in range(-2, 3):
+        if column == 0:
+            ARRAY[row, column] = "cfn" if row in (0, 3) else "cfp"
+        else:
+            ARRAY[row, column] = "csp" if (row + column) % 2 == 0 else "csn"
+PLATES = {"csp": ("xp", "bp"), "csn": ("xn", "bn"), "cfp": ("yp", "outp"), "cfn": ("yn", "outn")}
+COUNTS = {"csp": 8, "csn": 8, "cfp": 2, "cfn": 2}
+
+
+def centre(row, column, origin):
+    return column * PITCH, origin + (row - 1.5) * PITCH
+
+
+placed = []
+
+
+def centroids():
+    # each capacitor's units against the centre of the active units as drawn
+    xs = [x for _, x, _ in placed]
+    ys = [y for _, _, y in placed]
+    middle_x, middle_y = (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+    sums = defaultdict(lambda: [0.0, 0.0, 0])
+    for name, x, y in placed:
+        total = sums[name]
+        total[0] += x - middle_x
+        total[1] += y - middle_y
+        total[2] += 1
+    return {name: (x / count, y / count, count) for name, (x, y, count) in sums.items()}
+
+
+def unit(x, y, top_net, bottom_net):
+    place(pcell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u"), x - UNIT / 2, y - UNIT / 2)
+    drawn["Metal5"][bottom_net].append(pya.DBox(x - PLATE, y - PLATE, x + PLATE, y + PLATE))
+    put("TopMetal1", x - COVER, y - COVER, x + COVER, y + COVER, top_net)
+
+
+def dummy(x, y, side):
+    unit(x, y, "vss", "vss")
+    # the bottom plate joins the frame on the outer side, where TopVia1 ties the top plate to it
+    dx, dy = side
+    for k in range(-10, 11):
+        along = k * 0.9
+        vx, vy = (x + dx * 10.0, y + along) if dx else (x + along, y + dy * 10.0)
+        put("TopVia1", vx - 0.21, vy - 0.21, vx + 0.21, vy + 0.21)
+    if dx:
+        box("Metal5", x + dx * (PLATE - 0.1), y - PLATE, x + dx * (GRID + 0.1), y + PLATE, "vss")
+    else:
+        box("Metal5", x - PLATE, y + dy * (PLATE - 0.1), x + PLATE, y + dy * (GRID + 0.1), "vss")
+
+
+def plane(x0, y0, x1, y1, holes, net):
+    region = pya.Region(pya.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
+    for x, y, half in holes:
+        region -= pya.Region(pya.DBox(x - half, y - half, x + half, y + half).to_itype(layout.dbu))
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids():
+            part = piece.bbox().to_dtype(layout.dbu)
+            put("Metal5", part.left, part.bottom, part.right, part.top, net)
+
+
+def array(base):
+    # collector: top plate buses on TopMetal1 over a vss plane, which also shields the bottom plate
+    # columns that pass under it
+    via_y = base + 2.0
+    bus_n = via_y + 3.7
+    bus_p = bus_n + 3.7
+    origin = snap(bus_p + 1.0 + 2.0 + COVER + 2.5 * PITCH)
+    edge = 3 * PITCH + GRID + FRAME
+    bottom = origin - 2.5 * PITCH - GRID - FRAME
+    top_y = origin + 2.5 * PITCH + GRID + FRAME
+
+    holes = [(columns["xp"][0], bus_p, 1.0), (columns["xn"][0], bus_n, 1.0),
+             (columns["yp"][0], via_y, 1.0), (columns["yn"][0], via_y, 1.0)]
+    plane(-edge, base + 0.6, edge, bottom + FRAME, holes, "vss")
+
+    # grid and frame
+    box("Metal5", -edge, top_y - FRAME, edge, top_y, "vss")
+    box("Metal5", -edge, bottom + FRAME, -edge + FRAME, top_y, "vss")
+    box("Metal5", edge - FRAME, bottom + FRAME, edge, top_y, "vss")
+    for k in range(-3, 3):
+        x = (k + 0.5) * PITCH
+        box("Metal5", x - (PITCH / 2 - GRID), bottom + FRAME, x + (PITCH / 2 - GRID), top_y, "vss")
+    for k in range(-1, 4):
+        y = origin + (k - 1.0) * PITCH
+        box("Metal5", -edge, y - (PITCH / 2 - GRID), edge, y + (PITCH / 2 - GRID), "vss")
+
+    # dummy ring
+    for row in range(-1, 5):
+        for column in range(-3, 4):
+            if (row, column) in ARRAY:
+                continue
+            side = (-1 if column < 0 else 1, 0) if abs(column) == 3 else (0, -1 if row < 0 else 1)
+            dummy(*centre(row, column, origin), side)
+
+    # active units, each with a TopVia2 onto its own trunk and a Via4 onto its row's line
+    for (row, column), name in ARRAY.items():
+        x, y = centre(row, column, origin)
+        top_net, bottom_net = PLATES[name]
+        unit(x, y, top_net, bottom_net)
+        placed.append((name, x, y))
+        trunk_x = x - TRUNK if name.endswith("p") else x + TRUNK
+        put("TopVia2", trunk_x - 0.45, y - 0.45, trunk_x + 0.45, y + 0.45)
+        line = LINES.get(bottom_net, LINES["out"])
+        stack("Metal4", "Metal5", x, y + line, bottom_net)
+
+    # bottom plate lines on Metal4, one set to each row
+    span = 2 * PITCH + 9.0
+    lines = defaultdict(list)
+    for row in range(4):
+        _, y = centre(row, 0, origin)
+        out = "outn" if row in (0, 3) else "outp"
+        for net, offset in (("bp", LINES["bp"]), ("bn", LINES["bn"]), (out, LINES["out"])):
+            put("Metal4", -span, y + offset - 0.15, span, y + offset + 0.15, net)
+            stack("Metal3", "Metal4", columns[net][0], y + offset, net)
+            lines[net].append(y + offset)
+
+    # top plate trunks, down to their buses or to the stacks of the y columns
+    ends = {"xp": bus_p, "xn": bus_n, "yp": via_y, "yn": via_y}
+    trunks = defaultdict(list)
+    for (row, column), name in ARRAY.items():
+        x, _ = centre(row, column, origin)
+        top_net = PLATES[name][0]
+        trunks[top_net].append(x - TRUNK if name.endswith("p") else x + TRUNK)
+    for net, xs in trunks.items():
+        for x in sorted(set(xs)):
+            put("TopMetal2", x - 1.0, ends[net] - 1.0, x + 1.0, origin + 2.5 * PITCH, net)
+            if net in ("xp", "xn"):
+                put("TopVia2", x - 0.45, ends[net] - 0.45, x + 0.45, ends[net] + 0.45)
+    buses = {}
+    for net, y in (("xp", bus_p), ("xn", bus_n)):
+        xs = trunks[net] + columns[net]
+        buses[net] = (min(xs) - 1.0, max(xs) + 1.0, y)
+        put("TopMetal1", min(xs) - 1.0, y - 1.0, max(xs) + 1.0, y + 1.0, net)
+        stack("Metal3", "TopMetal1", columns[net][0], y, net)
+    for net in ("yp", "yn"):
+        stack("Metal3", "TopMetal2", columns[net][0], via_y, net)
+
+    # every bottom plate column runs up past the last line, so that each crosses the lines of the
+    # other three nets equally often; an output that saw more of bp or bn than the other output
+    # would move the common mode of the shorted bottom plates with the signal
+    ends.update({net: max(max(ys) for ys in lines.values()) + 0.35 for net in lines})
+    return bottom, ends, buses
+
+
+# output load capacitors beside the switches, below the array
+
+CX = 36.5
+
+
+def loads():
+    for side in (-1, 1):
+        net = "outp" if side < 0 else "outn"
+        x0 = side * 28.2 - (CX if side < 0 else 0)
+        y0 = 1.5
+        place(pcell("cmim", w=f"{CX:g}u", l=f"{CX:g}u"), x0, y0)
+        drawn["Metal5"]["vss"].append(pya.DBox(x0 - 0.6, y0 - 0.6, x0 + CX + 0.6, y0 + CX + 0.6))
+        drawn["TopMetal1"][net].append(pya.DBox(x0 - 0.02, y0 - 0.02, x0 + CX + 0.02, y0 + CX + 0.02))
+
+        # top plate to the output column, bottom plate to the vss column
+        tab_y = y0 + CX / 2
+        column_x = columns[net][0]
+        inner = x0 + CX if side < 0 else x0
+        box("TopMetal1", inner + side * 1.0, tab_y - 0.82, column_x - side * 0.82, tab_y + 0.82, net)
+        stack("Metal3", "TopMetal1", column_x, tab_y, net)
+        edge = x0 + CX + 0.6 if side < 0 else x0 - 0.6
+        vss_x = columns["vss"][0 if side < 0 else 1]
+        for y in (y0 + 6, y0 + CX - 6):
+            box("Metal5", edge + side * 0.5, y - 0.6, vss_x - side * 0.31, y + 0.6, "vss")
+            stack("Metal3", "Metal5", vss_x, y, "vss")
+
+
+# The reset switch's own drain and source strips and their wiring put 1.2 fF between yp and outp
+# on Magic's extraction, which the schematic does not have and which lowers the charge gain by
+# 0.12 %. Each side gets four times that between xp and bp, a TopMetal1 plate over a Metal5 plate
+# beside the switches, sized on the extraction so that Cs/Cf stays at four.
+TRIM = 10.0
+
+
+def trims(base, buses):
+    for side in (-1, 1):
+        top_net, bottom_net = ("xp", "bp") if side < 0 else ("xn", "bn")
+        x0, x1, bus_y = buses[top_net]
+        end = x0 + 1.0 if side < 0 else x1 - 1.0
+        y = base - 3.0 - TRIM / 2
+        x = end - side * (TRIM / 2 - 1.0)
+        box("Metal5", x - TRIM / 2 - 0.6, y - TRIM / 2 - 0.6, x + TRIM / 2 + 0.6, y + TRIM / 2 + 0.6, bottom_net)
+        box("TopMetal1", x - TRIM / 2, y - TRIM / 2, x + TRIM / 2, y + TRIM / 2, top_net)
+        box("TopMetal1", end - 1.0, y, end + 1.0, bus_y, top_net)
+
+        # the bottom plate from its column on Metal4
+        column_x = columns[bottom_net][0]
+        box("Metal4", column_x, y - 0.15, x, y + 0.15, bottom_net)
+        stack("Metal3", "Metal4", column_x, y, bottom_net)
+        stack("Metal4", "Metal5", x - side * (TRIM / 2), y, bottom_net)
+
+
+def lift(net, y_from, y_to, x=None):
+    for x in ([x] if x is not None else columns[net]):
+        box("Metal3", x - 0.15, y_from, x + 0.15, y_to, net)
+
+
+def problems():
+    found = []
+    for name, (x, y, count) in sorted(centroids().items()):
+        if count != COUNTS[name] or abs(x) > 0.01 or abs(y) > 0.01:
+            found.append(f"{name}: {count} units, centroid {x:+.3f}, {y:+.3f} um off the array's centre")
+    return found + clashes()
+
+
+if __name__ == "__main__":
+    build(switches, PORTS)
+    base = switches[-1].top
+    bottom, ends, buses = array(base)
+    loads()
+    trims(base, buses)
+
+    # columns up into the collector and the array
+    highest = {net: max(channel.y[net] for channel in draw.channels if net in channel.y) for net in columns}
+    for net, y in ends.items():
+        lift(net, highest[net], y)
+    for x in columns["vss"]:
+        lift("vss", highest["vss"], bottom + FRAME / 2, x)
+        for y in (base + 1.2, bottom + FRAME / 2):
+            stack("Metal3", "Metal5", x, y, "vss")
+
+    if "--centroids" in sys.argv:
+        for name, (x, y, count) in sorted(centroids().items()):
+            print(f"{name}: {count} units at {x:+.3f}, {y:+.3f} um from the centre")
+    if trouble := problems():
+        print("\n".join(trouble[:50]))
+        raise SystemExit(f"sampler: {len(trouble)} problems, no layout written")
+    write(OUT)
