@@ -312,6 +312,7 @@ def loads():
         inner = x0 + CX if side < 0 else x0
         box("TopMetal1", inner + side * 1.0, tab_y - 0.82, column_x - side * 0.82, tab_y + 0.82, net)
         stack("Metal3", "TopMetal1", column_x, tab_y, net)
+        lift(net, tab_y, min(channel.y[net] for channel in draw.channels if net in channel.y), column_x)
         edge = x0 + CX + 0.6 if side < 0 else x0 - 0.6
         vss_x = columns["vss"][0 if side < 0 else 1]
         for y in (y0 + 6, y0 + CX - 6):
