@@ -14,8 +14,10 @@ finger i,
 A finger is turned end for end (source and drain exchanged with their areas) so that every finger
 of a set names its pair of nets in one order; the kit's transistor is symmetric in source and
 drain. Every wiring capacitor and every other element is kept as Magic wrote it. A finger with a
-zero junction area (Magic gives the shorted dummies' shared diffusion to one of them) is kept as
-it is, because the kit's device computes its own areas for a zero.
+zero junction area is kept as it is, because the kit's device computes its own areas for a zero.
+A shorted dummy, whose drain and source are one net, gets zero for all four: Magic writes the
+whole net's Metal1 area and perimeter on one dummy of such a net (7.95 um2 and 101 um on an adc
+node of the sampler) and zero on the other, so the kit's own areas are the nearer ones.
 
 Under mismatch a merged device draws one threshold offset with the sigma of its whole area, as N
 separate fingers do on average, and one width and length offset for all its fingers, as the
@@ -70,6 +72,11 @@ def merged(lines):
             fingers += 1
             d, g, s, b, model, parameters = device
             areas = {key: value(parameters[key]) for key in JUNCTION}
+            if d == s:
+                out.append(" ".join(f"{field.split('=')[0]}=0" if field.split("=")[0] in JUNCTION else field
+                                    for field in fields))
+                kept += 1
+                continue
             if min(areas.values()) <= 0:
                 out.append(line)
                 kept += 1

@@ -28,6 +28,9 @@ start("sampler")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
+ADC = {"adcp", "adcn"}
+
+
 def other(net):
     return SIDES.get(net, net)
 
@@ -62,18 +65,32 @@ class Row(draw.Row):
         size = super().height()
         if self.order is None:
             return size
+        # a vss level follows the ADC level, to shield it from the output's
+        order = []
+        for nets in self.order:
+            order.append(nets)
+            if ADC & set(nets):
+                self.shield = len(order)
+                order.append([])
         spans = self.drains.spans()
-        level = {net: number for number, nets in enumerate(self.order) for net in nets}
+        level = {net: number for number, nets in enumerate(order) for net in nets}
         if set(spans) != set(level):
             raise SystemExit(f"sampler: row levels {sorted(level)} do not match its nets {sorted(spans)}")
-        for nets in self.order:
+        for nets in order:
             ranges = sorted(spans[net] for net in nets)
             for (_, end), (start_x, _) in zip(ranges, ranges[1:]):
                 if end + 0.4 > start_x:
                     raise SystemExit(f"sampler: nets {nets} overlap on one level")
-        self.drains.level, self.drains.levels = level, len(self.order)
+        self.drains.level, self.drains.levels = level, len(order)
         self.above = 0.9 + LEVEL * (self.drains.levels - 1)
         return snap(self.below + self.high + self.above)
+
+    def draw_device(self, device, y0):
+        # The ADC switches and their dummies sit at the top of the row, so that their strips climb to
+        # the drain channel beside the output's for as short a run as the row allows.
+        if ADC & set(device.strips):
+            y0 = snap(y0 + self.high - device.finger)
+        super().draw_device(device, y0)
 
 
 def mirror(device):
@@ -122,12 +139,13 @@ switches = [
     top_pmos, Band("n", "vdd", "vdd"), Spacer(1.0), Band("p", "vss"), top_nmos, Band("p", "vss"),
 ]
 
-# columns on Metal3, x in um, the n side mirrored
+# columns on Metal3, x in um, the n side mirrored; the ADC columns stand over their own switches,
+# clear of the output columns
 columns.update({"p2": [0.0], "vss": [-24.5, 24.5], "vdd": [-25.5, 25.5]})
 for net, x in {"p2b": 2.0, "vcm": 8.0, "p1e": 9.5, "p1eb": 11.0, "p1": 12.5, "p1b": 13.5, "p2e": 15.0,
                "p2eb": 16.0}.items():
     columns[net] = [-x, x]
-for net, x in {"yp": 4.0, "xp": 6.5, "vinp": 17.5, "bp": 19.0, "outp": 20.5, "adcp": 22.0}.items():
+for net, x in {"yp": 4.0, "xp": 6.5, "adcp": 10.3, "vinp": 17.5, "bp": 19.0, "outp": 20.5}.items():
     columns[net], columns[other(net)] = [-x], [x]
 
 
@@ -345,6 +363,48 @@ def trims(base, buses):
         stack("Metal4", "Metal5", x - side * (TRIM / 2), y, bottom_net)
 
 
+# ADC shields
+
+# Wherever an ADC strip faces a strip of another net, within a switch or across the gap to the next
+# device, a vss fence on Metal1 runs between them from the device up to the vss level above the ADC
+# level. Once the wiring is shielded, Metal1 beside Metal1 is what couples the output to the held
+# sample, about 0.05 fF for each micrometre of facing strips.
+def fences(row):
+    level_y = row.drains.y["adcp"] + LEVEL * row.shield
+    strips = sorted((device.strip_x(number), net, device.y)
+                    for device in row.devices for number, net in enumerate(device.strips))
+    xs = []
+    for (left_x, left, left_y), (right_x, right, right_y) in zip(strips, strips[1:]):
+        if (left in ADC) != (right in ADC):
+            x = snap((left_x + right_x) / 2)
+            put("Metal1", x - 0.08, max(left_y, right_y), x + 0.08, level_y, "vss")
+            draw.via("Metal1", "Metal2", x, level_y, "vss", rotate=True)
+            xs.append(x)
+    return level_y, xs
+
+
+# The ADC column climbs from the nmos row's level to the pmos row's between two vss columns, which
+# tie both rows' vss levels to the rail of the band between the rows.
+GUARD = 1.1
+
+
+def shields():
+    rail = switches[switches.index(bottom_nmos) + 1].rail.fixed
+    column_x = columns["adcp"][0]
+    levels = []
+    for row in (bottom_nmos, bottom_pmos):
+        level_y, xs = fences(row)
+        levels.append(level_y)
+        ends = [*row.drains.spans()["adcp"], column_x - GUARD - 0.25, column_x + GUARD + 0.25]
+        ends += [x for x in xs if x < 0]
+        for side in (-1, 1):
+            box("Metal2", side * min(ends), level_y - 0.15, side * max(ends), level_y + 0.15, "vss")
+    for x in (column_x - GUARD, column_x + GUARD, -column_x - GUARD, -column_x + GUARD):
+        box("Metal3", x - 0.15, levels[0] - 0.35, x + 0.15, levels[1] + 0.35, "vss")
+        for y in (*levels, rail):
+            draw.via("Metal2", "Metal3", x, y, "vss")
+
+
 def lift(net, y_from, y_to, x=None):
     for x in ([x] if x is not None else columns[net]):
         box("Metal3", x - 0.15, y_from, x + 0.15, y_to, net)
@@ -364,6 +424,7 @@ if __name__ == "__main__":
     bottom, ends, buses = array(base)
     loads()
     trims(base, buses)
+    shields()
 
     # columns up into the collector and the array
     highest = {net: max(channel.y[net] for channel in draw.channels if net in channel.y) for net in columns}

@@ -8,13 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import fingers
 
 # three fingers of one device in Magic's form, the middle one turned end for end, a finger of
-# another length, a shorted dummy with a zero source area, and a wiring capacitor
+# another length, a finger with a zero source area, a shorted dummy, and a wiring capacitor
 MAGIC = """* core, extracted by Magic
 .subckt core a b
 X0 a g s vss sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.5u pre_layout=0
 X1 s g a vss sg13_hv_nmos ad=3p pd=8u as=1p ps=5u w=1u l=0.5u pre_layout=0
 X2 a g s vss sg13_hv_nmos ad=2p pd=6u as=3p ps=9u w=1u l=0.5u pre_layout=0
 X3 a g s vss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u pre_layout=0
+X5 a g s vss sg13_hv_nmos ad=1p pd=4u as=0 ps=0 w=2u l=1u pre_layout=0
 X4 t t t t sg13_hv_pmos ad=1p pd=4u as=0 ps=0 w=1u l=0.5u pre_layout=0
 Cw0 a s 1.5e-15
 .ends core
@@ -30,7 +31,7 @@ def test_fingers_become_one_device_with_their_total_junctions(tmp_path):
     source.write_text(MAGIC)
     fingers.main(source, target)
     lines = target.read_text().splitlines()
-    assert "5 fingers in 3 devices, 1 of them kept as drawn" in lines[1]
+    assert "6 fingers in 4 devices, 2 of them kept as drawn" in lines[1]
     merged = [line for line in lines if line.startswith("XF")]
     assert len(merged) == 2
     three = parameters(next(line for line in merged if "l=0.5u" in line))
@@ -40,7 +41,8 @@ def test_fingers_become_one_device_with_their_total_junctions(tmp_path):
     assert float(three["as"]) == pytest.approx(8e-12 / 3)
     assert float(three["pd"]) == pytest.approx(15e-6 / 3)
     assert float(three["ps"]) == pytest.approx(23e-6 / 3)
-    assert "X4 t t t t sg13_hv_pmos ad=1p pd=4u as=0 ps=0 w=1u l=0.5u pre_layout=0" in lines
+    assert "X5 a g s vss sg13_hv_nmos ad=1p pd=4u as=0 ps=0 w=2u l=1u pre_layout=0" in lines
+    assert "X4 t t t t sg13_hv_pmos ad=0 pd=0 as=0 ps=0 w=1u l=0.5u pre_layout=0" in lines
     assert "Cw0 a s 1.5e-15" in lines
     assert lines[-1] == ".ends core"
 
