@@ -766,3 +766,76 @@ changed with the merged devices, stays within the drift bound. headroom simulate
 of the core's blocks and did not change, so it stays listed in signoff/pending. Every figure that
 came out meets its limit, the least margins being thd_fast_mismatch at ff_cold (-84.77 dBc) and
 noise_fast at ss_bcs_hot (79 uV).
+
+Capacitor array in half-picofarad units
+---------------------------------------
+
+The plan drew Cs and Cf of both sides as one common-centroid array of 1 pF units. Cf is then a
+single unit on each side, and two single units can't both sit at the array's centre, so the
+script's check that every capacitor's units share the array's centroid could never pass for
+them. The units are 0.5 pF (18.26 um square): Cs is eight units a side and Cf two. The 20 units
+form four rows of five with a ring of 22 dummies. The centre column holds Cfn, Cfp, Cfp and Cfn,
+and the other columns a checkerboard of Csp and Csn that is point-symmetric about the centre, so
+each capacitor's centroid is the array's. The total area of each capacitor is the same as with
+1 pF units, and so is its mismatch: the kit gives each cap_cmim a relative sigma of
+1 % um / sqrt(area), 0.055 % for a 0.5 pF unit, which makes 0.043 % for one side's Cs/Cf and
+0.061 % for the difference of the two sides' ratios. layout/sampler.py refuses to write an array
+whose capacitors miss the centre by more than 0.01 um or have the wrong number of units.
+
+Sides of the sampler schematic
+------------------------------
+
+The first run of the sampler's own bench (each side's charge gain with an ideal transconductor
+closing each side, ``signoff sim signoff/sampler.toml ratio --corner tt --schematic``) gave
+4.0007 on the p side and 3.9983 on the n side of the schematic. Sbb was one device of eight
+fingers with its drain on bp, which put more junction on bp than on bn, and the shorted bottom
+plates then settled at a level that moved with the signal. The layout draws Sbb as two mirrored
+halves, and the schematic now has the same two halves of four fingers, one with its drain on each
+plate. Both sides then read 3.9995.
+
+Reset switch in Cf
+------------------
+
+On the first extraction of the drawn sampler each side's charge gain was 0.12 % below the
+schematic's (0.167 % and 0.089 %), against the block's limit of 0.05 %. The reset switch's own
+source and drain strips and their wiring put 1.2 fF between yp and outp, in parallel with Cf,
+which the schematic doesn't have and which the switch's drawn size can't avoid. Each side now has
+a 10 um TopMetal1 plate over a Metal5 plate between xp and bp beside the switches, about 5.2 fF
+and so four times the excess, sized on Magic's extraction. The deviation is then 0.0011 % to
+0.0053 % over the five corners (``signoff run signoff/sampler.toml``). The trim follows the
+extraction's coefficients, so a change of the reset switch or its wiring needs the plate sized
+again.
+
+Bent resistors of the bias generator
+------------------------------------
+
+The two rppd resistors (117 and 110 um) are drawn with one bend each. The kit's model adds
+0.727 um of length for each bend, and its LVS deck counts 2 w + ps (1.18 um), so the stripes are
+cut to give the schematic's length in the model. LVS then reads 117.45 and 110.45 um, 0.4 % long
+and within its 1 % tolerance. A first cut with ten bends read 121.52 against 117 um and failed
+LVS. The extracted resistances are within 0.003 % of the schematic's at tt. An 11 um rhigh is
+36 kohm at tt, not the 33 kohm that the schematic's comments gave, and the comments now give the
+kit's value and the time constants that follow from it.
+
+ADC sample moved by the output reset
+------------------------------------
+
+With the first drawn sampler the stage's gain at tt fell from 3.9993 to 3.9922, THD at tt rose
+from -114 to -67.6 dBc against a limit of -70 dBc, and the mode-change bench refused its
+conversions for a settled gain of 3.979 (``signoff sim signoff/notaboost.toml settle``, ``thd``
+and ``mode_change`` at tt). The sampler's own bench showed nothing, because it reads the outputs
+and not the held sample. After sadc opens, adcp holds the sample on the ADC's 1 pF, and in the
+next sampling phase the reset switch pulls outp to the common mode. The extraction had 5.38 fF
+between adcp and outp, from adjacent routing levels over the switch row and adjacent Metal3
+columns, so the held sample lost 0.54 % of the output's step. With those two capacitors deleted
+from the netlist the gain read 3.9990 and THD -114 dBc. The ADC switches now sit at the top of
+their rows with their columns over their own dummies, a vss level separates the ADC level from
+the output and input levels, vss columns stand beside the ADC columns, and Metal1 fences of vss
+stand between every ADC strip and a strip of another net. adcp-outp is then 0.031 fF and every
+other coupling of an ADC node to a net that moves after p2e falls at most 0.043 fF. The switch's
+own facing strips alone gave 0.32 fF, which only the fences remove.
+
+The extraction also gave one shorted ADC dummy on each node a junction of 7.95 um2 and 101 um,
+which is the whole node's Metal1 area and perimeter and not a diffusion. layout/fingers.py now
+gives every shorted dummy the junctions that the kit computes from its width, as the schematic
+does.
