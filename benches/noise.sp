@@ -10,7 +10,7 @@ xstage vdd 0 vinp vinn adcp adcn vcm iref p1 p1b p1e p1eb p2 p2b p2e p2eb
 vwmainp ybp yap dc 0 ac 0
 vwmainn ybn yan dc 0 ac 0 180
 
-* one capacitor unit of the sampler, measured at the corner in the same ac run as cin
+* a 1 pF capacitor the size of Cf (two of the sampler's units), measured at the corner in the same ac run as cin
 xcunit cunit 0 cap_cmim w=25.82e-6 l=25.82e-6
 rcunit cdrive cunit 1
 vcunit cdrive 0 dc 0 ac 1

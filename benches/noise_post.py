@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop_post import require_operating_point
 
 BOLTZMANN = 1.380649e-23
+# Cs against the measured 1 pF, which is Cf
 UNITS_IN_CS = 4
 GAIN = 4
 

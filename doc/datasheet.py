@@ -650,7 +650,7 @@ def include_text(name, folder, corners, table, corner_rows, sources, offset_data
     columns = list(noise_data)
     rows = [[text] + [f"{noise_data[corner][key]:.2f}" for corner in columns] for key, text in NOISE_TERMS]
     rows.append(["total, root sum of squares"] + [f"{noise_data[corner]['vin_uv']:.2f}" for corner in columns])
-    rows.append(["unit capacitor of Cs and Cf (pF)"] + [f"{noise_data[corner]['cunit_pf']:.3f}"
+    rows.append(["Cf, measured as a 1 pF cap_cmim (pF)"] + [f"{noise_data[corner]['cunit_pf']:.3f}"
                                                        for corner in columns])
     rows.append(["ota input capacitance Cin (pF)"] + [f"{noise_data[corner]['cin_pf']:.3f}" for corner in columns])
     titles = [f"{corner} (uV)" if corner == TYPICAL else f"{corner}, worst (uV)" for corner in columns]

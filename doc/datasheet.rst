@@ -12,8 +12,8 @@ a PMOS-input folded-cascode booster (boostn) and its PMOS cascodes by an NMOS-in
 each fully differential with a common-mode loop of its own, so the open-loop gain stays far
 above what a 12-bit static error allows over the whole output range. A switched-capacitor
 common-mode feedback (cmfb) holds the output common mode at vcm, and a cascode bias generator
-derives every bias from the 10 uA reference current. The gain is set by four 1 pF units of Cs
-against one 1 pF unit of Cf on each side. Every transistor is an sg13_hv device on the 3.3 V
+derives every bias from the 10 uA reference current. The gain is set by eight 0.5 pF units of Cs
+against two of Cf on each side. Every transistor is an sg13_hv device on the 3.3 V
 supply and every capacitor a PDK ``cap_cmim``. The stage contains no logic.
 
 Block diagram
@@ -34,9 +34,9 @@ Block diagram
                                                     └────────────────┘
     (the n side mirrors the p side; yp drives the ota input inn, yn drives inp)
 
-The ota, the boosters and the cmfb form the core, which is drawn. The bias generator and the
-sampling network (Cs, Cf, Cx and the switches) are not drawn yet. A static mode pin, fast, selects
-a 4 MS/s mode of the same stage.
+The ota, the boosters and the cmfb form the core. The core, the bias generator and the sampling
+network (Cs, Cf, Cx and the switches) are each drawn, and the testbenches simulate their
+extractions. A static mode pin, fast, selects a 4 MS/s mode of the same stage.
 
 Pins
 ----
@@ -317,7 +317,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 the clocked stage is an estimate built from .noise and kT/C. The noise testbench holds each phase
 at DC and adds four input-referred terms as a root sum of squares:
 
-- the kT/C noise sampled on Cs, at the corner's temperature and the measured capacitor unit,
+- the kT/C noise sampled on Cs, at the corner's temperature and the capacitance measured there,
 - the kT/C noise of Cf frozen when Sres opens, divided by the gain,
 - the .noise of the amplification phase on the ADC capacitor, integrated from 1 kHz to 10 GHz
   and divided by the gain,
@@ -360,9 +360,15 @@ time to 0.025 % for the settle testbench's step must lie within 10 % of the tran
 
 .. include:: datasheet_figures.rst
    :start-after: .. part: model
+   :end-before: .. part: blocks
 
 Layout
 ------
+
+Each drawn block is a KLayout script that places the PDK's PCells and wires them, and each has a
+configuration of its own that holds it to zero DRC errors, an LVS match and a row on the block
+alone at every corner. The project's own checks hold all three to LU.b and to the spacing beside
+wide metal lines.
 
 .. figure:: core_layout.png
 
@@ -370,8 +376,32 @@ Layout
    picture was committed with commit 660288b, whose layout/core.py draws the same geometry as the
    present one. Drawn layout, not a simulation result.
 
-The core is drawn by a KLayout script that places the PDK's PCells and wires them. The input pair
-is common-centroid in two cross-coupled rows with dummies at both ends and a guard ring of its own.
-The matched sinks, sources and cascodes are interdigitated, and the cmfb capacitors are built from
-matched units. signoff/core.toml holds the drawn core to zero DRC errors and an LVS match, and the
-project's own checks hold it to LU.b and to the spacing beside wide metal lines.
+In the core the input pair is common-centroid in two cross-coupled rows with dummies at both ends
+and a guard ring of its own. The matched sinks, sources and cascodes are interdigitated, and the
+cmfb capacitors are built from matched units.
+
+.. figure:: sampler_layout.png
+
+   The drawn sampling network, 164.7 x 234.7 um, pictured by layout/png.py from
+   build/gds/sampler.gds of the commit that the characteristics name. Drawn layout, not a
+   simulation result.
+
+The sampling network's Cs and Cf units of both sides form one array of 0.5 pF units, four rows of
+five inside a ring of dummies. The centre column holds the Cf units and the other columns a
+checkerboard of Cs that is point-symmetric about the centre, so that every capacitor's units share
+the array's centroid. The top plates rise to trunks whose p and n halves mirror each other down to
+the switches, and the switches of the two sides mirror each other about the array's axis, below
+it, with Cx on either side. The ADC switches and their nodes are fenced with vss from every net
+that moves while the ADC holds its sample.
+
+.. figure:: bias_layout.png
+
+   The drawn bias generator, 67.5 x 129.2 um, pictured by layout/png.py from build/gds/bias.gds
+   of the commit that the characteristics name. Drawn layout, not a simulation result.
+
+In the bias generator the mirrors sit in one row with the diode that they copy, the fast-mode
+replica beside the replica that it copies, and each level diode beside the cascode that it biases.
+The filter capacitors are ``cap_cmim`` units of 0.5 pF.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. part: blocks

@@ -10,7 +10,7 @@ operating points at every corner. Cases 19 to 22 came from a reading of the draw
 benches and the model, and cases 23 to 27 from a reading of the fast-mode plan against the landed
 cells and the kit's model parameters. Cases 28 to 32 came from a review of the landed fast mode,
 whose reviewer probed its suspects with short runs on the schematic and measured the time of every
-bench at tt.
+bench at tt. Case 33 came from drawing the sampler to the plan.
 
 Where a cover names a bench, it is a bench of ``signoff/notaboost.toml`` and is judged at every
 corner of that configuration unless its row names fewer.
@@ -233,8 +233,13 @@ corner of that configuration unless its row names fewer.
      - A row on the side-to-side Cs/Cf match of a drawn sampler cannot be shown by a nominal
        extraction, and a row on nlev and plev passes with the wrong diode.
      - medium
-     - Belongs to the drawing of the sampler and the bias generator, which is later work.
-     - not built yet, listed in signoff/pending
+     - The sampler's row is each side's Cs/Cf on the extraction within 0.05 % of the schematic's,
+       the side-to-side match is stated in the datasheet from the kit's mismatch law (sigma 0.061 %
+       for the difference of the ratios), and layout/sampler.py refuses an array whose capacitors
+       miss its centroid. The bias generator's row is the worst deviation of every output line from
+       the schematic's in both modes, which moves with the diodes' widths.
+     - ratio in signoff/sampler.toml, lines in signoff/bias.toml, at every corner; headroom and
+       headroom_fast on the bias generator's extraction
    * - 27
      - Wider cascodes load the boosters, so boostp's crossover falls below 60 MHz and boostn's
        toward it.
@@ -293,3 +298,12 @@ corner of that configuration unless its row names fewer.
        The clean-clone CI run of commit 7a8010d took 29.5 minutes.
      - the time of the clean-clone CI run, in the README; the before and after figures of each
        cut in the design notes
+   * - 33
+     - The plan draws Cs and Cf in 1 pF units, so each side's Cf is a single unit, and the two
+       Cf units can't both sit at the array's centre. The check that every capacitor shares the
+       array's centroid could never pass.
+     - medium
+     - The units are 0.5 pF: eight for each Cs and two for each Cf, in four rows of five with a
+       dummy ring, the Cf units in the centre column. The area of each capacitor, and so its
+       mismatch, is unchanged.
+     - layout/sampler.py's centroid and unit-count check, ratio in signoff/sampler.toml

@@ -149,17 +149,24 @@ is within 0.025 % of the settled one.
 | boostp | cells/boostp.spice | NMOS-input folded-cascode booster of the PMOS cascodes, with its own CMFB |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback, refreshed in p1 |
 | bias | cells/bias.spice | cascode bias generator fed by iref, with the replicas that set the cascode levels and the switched lines of the fast mode |
-| sampler | cells/sampler.spice | Cs, Cf, Cx, the switches and the ADC transmission gates |
-| core | cells/core.spice | ota, boostn, boostp and cmfb connected; drawn by layout/core.py |
+| bias, drawn | layout/bias.py | the bias generator's layout |
+| sampler | cells/sampler.spice | Cs and Cf in 0.5 pF units, Cx, the switches and the ADC transmission gates |
+| sampler, drawn | layout/sampler.py | the sampler's layout |
+| core | cells/core.spice | ota, boostn, boostp and cmfb connected |
+| core, drawn | layout/core.py | the core's layout |
 | stage | cells/stage.spice | core, bias and sampler connected |
 
-The core is drawn by layout/core.py, a KLayout script that places the kit's PCells and wires
-them (75.5 x 303.0 um): the input pair is common-centroid in two cross-coupled rows with dummies
-at both ends and its own guard ring, the matched sinks, sources and cascodes are interdigitated
-with the fast mode's fingers among them, and the CMFB capacitors are unit-matched. The script
-refuses to write a core whose ota halves (fnp and fnn, spp and spn, outp and outn) differ in
-finger count or centroid. `make layout` writes build/gds/core.gds, which is never committed; doc/core_layout.png is its picture, drawn by layout/png.py. The bias generator and the
-sampler are not drawn yet.
+The core, the sampler and the bias generator are each drawn by a KLayout script that places the
+kit's PCells and wires them, on the few drawing helpers of layout/draw.py. `make layout` writes
+build/gds/core.gds, sampler.gds and bias.gds, which are never committed; doc/core_layout.png,
+doc/sampler_layout.png and doc/bias_layout.png are their pictures, drawn by layout/png.py
+(`klayout -zz -rd cell=CELL -r layout/png.py`).
+
+| Block | Size | Drawing |
+|---|---|---|
+| core | 75.5 x 303.0 um | the input pair common-centroid in two cross-coupled rows with dummies at both ends and its own guard ring; the matched sinks, sources and cascodes interdigitated with the fast mode's fingers among them; the CMFB capacitors unit-matched. The script refuses a core whose ota halves (fnp and fnn, spp and spn, outp and outn) differ in finger count or centroid |
+| sampler | 164.7 x 234.7 um | Cs and Cf of both sides in one array of twenty 0.5 pF units inside a ring of 22 dummies, every capacitor's units on the array's centroid, which the script checks; mirrored top-plate trunks and switches; Cx beside the switches; a trim plate on each side that returns the reset switch's own strip capacitance to Cs/Cf; the ADC nodes fenced with vss |
+| bias | 67.5 x 129.2 um | each mirror in one row with the diode that it copies, the fast-mode replica beside the replica that it copies, each level diode beside the cascode that it biases, the filter capacitors as cap_cmim, the rppd resistors with one bend |
 
 The reference manual of the stage, with its pins, timing, power-up order, operation and
 characteristics over the corners, is doc/datasheet.rst. The design choices and every failure met
@@ -190,9 +197,9 @@ settling time with the transistors' own settle run.
 | dcgain | DC sweep of the output level under the DC law of the capacitive nodes | extracted |
 | noise | kT/C of Cs and Cf and .noise in both held phases, with the main loop cut outside the core | extracted |
 | startup | a supply ramp, then the 20th sample against the 30th | extracted |
-| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and at tt settle | extracted core; booster loops on the schematic with the drawn capacitance |
-| headroom | vds - vdsat of the cascodes, booster outputs and booster tails at -1, 0 and +1 V | schematic |
-| loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic with the drawn capacitance |
+| model | the model's block runs (core, sampler, dcgain, booster loops, noise), the model, and at tt settle | extracted; booster loops on the schematic with the drawn capacitance |
+| headroom | vds - vdsat of the cascodes, booster outputs and booster tails at -1, 0 and +1 V | schematic, with the extracted bias generator |
+| loop_amp, loop_samp, loop_boostn, loop_boostp, loop_cm | Tian probes in each loop, both phases held | schematic with the drawn capacitance, with the extracted bias generator and sampler |
 | mode_change | four changes of `fast`, both directions, in p1 and in p2, with full-scale steps | extracted |
 
 Every bench but mode_change has a twin with the suffix _fast, which runs it with `fast` high and,
@@ -206,47 +213,51 @@ held amplification phase and fails where a held operating point lies more than 1
 clocked circuit's periodic state, the last period plus a bound on the drift still to come, or
 fell back on ngspice's transient method.
 
-The benches that instantiate the core whole get its extraction (capacitances, from signoff's
-extraction of build/gds/core.gds), in which layout/core_fingers.py writes each set of parallel
-fingers as one device of m fingers with their total junction areas (`make fingers`). That is the
-same circuit with a quarter of the devices, and the transient benches run about three times
-faster on it. Under mismatch each merged device draws one width and length offset for all its
-fingers, as the schematic's devices do. headroom and the loop benches reach inside the core and use
-its blocks' schematics, as do the bias generator and the sampler in every bench. The loop benches
-carry the drawn core's capacitance, which benches/core_wires.py types out from the extraction
-into benches/core_wires.spice (`make wires-update`); signoff holds that copy equal to one typed out
-in the same run. The extraction gives every device ``pre_layout=0``, which drops the overlap and
-fringe capacitance that the kit's model estimates for a schematic, so the extracted core's device
-capacitance is lower than the schematic's (the input pair's by 30 %). The DC gain
+Every bench that instantiates a drawn block whole gets its extraction (capacitances, from Magic's
+extraction of its GDS), in which layout/fingers.py writes each set of parallel fingers as one device
+of m fingers with their total junction areas (`make fingers`), and gives shorted dummies the
+junctions that the kit computes from their width, since Magic writes a whole net's Metal1 area on
+one of them. That is the same circuit with a
+quarter of the core's devices, and the transient benches run about three times faster on it. Under
+mismatch each merged device draws one width and length offset for all its fingers, as the
+schematic's devices do. The bias generator and the sampler are instantiated whole by every bench
+that has them. headroom and the loop benches reach inside the core and use its blocks' schematics,
+and the loop benches carry the drawn core's capacitance, which benches/core_wires.py types out from
+the extraction into benches/core_wires.spice (`make wires-update`); signoff holds that copy equal
+to one typed out in the same run. The extraction gives every device ``pre_layout=0``, which drops
+the overlap and fringe capacitance that the kit's model estimates for a schematic, so the extracted
+core's device capacitance is lower than the schematic's (the input pair's by 30 %). The DC gain
 is read with a 10 Gohm shunt on every node, which the operating point needs at the cold corners,
 so it is a lower bound, 2 to 6 dB below the unloaded gain.
 
 The stage is signed off by `signoff`, a tool that the project needs and that is installed on the
 machine, not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. There are two configurations:
+signed off. There are four configurations:
 
 | Configuration | What it judges |
 |---|---|
 | signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, with the limits and corners of the 2 MS/s rows, and the mode change at every corner; the planted faults, each aimed at the shortest row that catches it: the crossed booster and the stuck booster (function_tt), the fast-line pull-up of the wrong polarity (settling_fast), and two aimed at the model (model_agreement): the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
+| signoff/sampler.toml | the drawn sampler: DRC, LVS, capacitance extraction, and each side's charge gain Cs/Cf on the extraction within 0.05 % of the schematic's at every corner (the project's own limit, benches/sampler_ratio.py); the planted unit whose top plate lands on the other side's trunk, which LVS must catch |
+| signoff/bias.toml | the drawn bias generator: DRC, LVS, capacitance extraction, and the worst deviation of every output line from the schematic's in both modes at every corner (the project's own limits, 1 mV and 0.5 %, benches/bias_lines.py) |
 
 What is not met yet is listed in signoff/pending, which CI prints.
 
-The project's own layout checks in rules/ measure two kit rules that the core must keep: LU.b
+The project's own layout checks in rules/ measure two kit rules that every drawn block must keep: LU.b
 (every N+ area outside a well within 20 um of a substrate tie) and the space beside wide metal
 lines. Their tests type out small layouts that must pass and fail each rule.
 
 | Command | Action |
 |---|---|
 | `make` | the core's layout, then the settle bench of the whole stage at tt, figures printed |
-| `make layout` | build/gds/core.gds from layout/core.py |
-| `make extraction` | Magic's extraction of the drawn core, matched with its schematic, into build/extracted |
-| `make fingers` | that extraction with each set of parallel fingers as one device, into build/fingers, which the stage's benches simulate |
+| `make layout` | build/gds/core.gds, sampler.gds and bias.gds from layout/core.py, sampler.py and bias.py |
+| `make extraction` | Magic's extraction of each drawn block, matched with its schematic, into build/extracted |
+| `make fingers` | those extractions with each set of parallel fingers as one device, into build/fingers, which the stage's benches simulate |
 | `make wires` | the drawn core's capacitance for the loop benches, typed out into build/wires; `make wires-update` copies it to benches/ |
 | `make test` | tests of the measurement package and of the layout checks |
-| `make rules` | the layout checks on build/gds/core.gds |
+| `make rules` | the layout checks on the three layouts |
 | `make check` | everything CI runs: layout, tests, layout checks, `signoff run` on every configuration, the pending list |
-| `make views` | noise and the model of both modes at every corner on the schematics of the core's blocks, outside CI, into build/views |
+| `make views` | noise and the model of both modes at every corner on the schematics of every block, outside CI, into build/views |
 | `make datasheet` | the tables and curves of doc/datasheet.rst from the run in build/signoff/notaboost, and from build/views where `make views` has run (needs matplotlib) |
 | `make crossings` | each block's shortest bench of both modes at the six crossings of crossings/crossings.toml, and thd of both modes under mismatch at ff_cold and ff_hot, outside CI; writes doc/crossings.rst |
 
