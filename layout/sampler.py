@@ -152,18 +152,23 @@ for net, x in {"yp": 4.0, "xp": 6.5, "adcp": 10.3, "vinp": 17.5, "bp": 19.0, "ou
 # capacitor array
 
 UNIT = 18.26
-PITCH = 23.0
+PITCH = 25.7                # 8 um between top plates, the reach of Magic's sidewall coupling
 PLATE = UNIT / 2 + 0.6      # bottom plate, Metal5
-GRID = PLATE + 0.62         # inner edge of the vss grid around each unit
-COVER = GRID + 0.3          # top plate, TopMetal1
+RIM = PLATE + 0.62          # inner edge of the frame, from the centre of a dummy beside it
+TOP = UNIT / 2 - 0.31       # top plate, the PCell's own TopMetal1
+TIE = RIM + 0.3             # a dummy's top plate on its outer side, over its tie to the frame
+LANE = PITCH / 2 - TOP      # half the space between neighbouring top plates
+INSIDE = 1.0                # TopVia2 taps, inside the edges of their top plates
+REACH = LANE + INSIDE
+WIDE = 2.0                  # TopMetal2 lines
+BAR = 0.82                  # half a TopMetal1 bridge
 FRAME = 3.0
-TRUNK = 4.0                 # top plate trunks on TopMetal2, either side of a column's centre
 LINES = {"bp": 4.0, "bn": -4.0, "out": 0.0}
 
 # Four rows of five units, with Cf in the centre column and a checkerboard of Cs around it that
-# is point-symmetric about the centre with the sides exchanged. Every top plate is grown over its
-# whole bottom plate and onto the vss grid, so that no other net sees a bottom plate from above.
-# This adds 2.9 fF to every unit alike and leaves Cs/Cf alone.
+# is point-symmetric about the centre with the sides exchanged. The top plates keep the PCell's
+# own TopMetal1 and no vss grid runs between the units, because a plate grown over its bottom
+# plate and a grid beside it both load the summing nodes.
 ARRAY = {}
 for row in range(4):
     for column in range(-2, 3):
@@ -199,58 +204,83 @@ def centroids():
 def unit(x, y, top_net, bottom_net):
     place(pcell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u"), x - UNIT / 2, y - UNIT / 2)
     drawn["Metal5"][bottom_net].append(pya.DBox(x - PLATE, y - PLATE, x + PLATE, y + PLATE))
-    put("TopMetal1", x - COVER, y - COVER, x + COVER, y + COVER, top_net)
+    drawn["TopMetal1"][top_net].append(pya.DBox(x - TOP, y - TOP, x + TOP, y + TOP))
 
 
 def dummy(x, y, side):
     unit(x, y, "vss", "vss")
-    # the bottom plate joins the frame on the outer side, where TopVia1 ties the top plate to it
+    # the top plate joins the bottom plate and the frame on the outer side, through TopVia1
     dx, dy = side
     for k in range(-10, 11):
         along = k * 0.9
         vx, vy = (x + dx * 10.0, y + along) if dx else (x + along, y + dy * 10.0)
         put("TopVia1", vx - 0.21, vy - 0.21, vx + 0.21, vy + 0.21)
     if dx:
-        box("Metal5", x + dx * (PLATE - 0.1), y - PLATE, x + dx * (GRID + 0.1), y + PLATE, "vss")
+        box("Metal5", x + dx * (PLATE - 0.1), y - PLATE, x + dx * (RIM + 0.1), y + PLATE, "vss")
+        box("TopMetal1", x + dx * (TOP - 1.0), y - TIE, x + dx * TIE, y + TIE, "vss")
     else:
-        box("Metal5", x - PLATE, y + dy * (PLATE - 0.1), x + PLATE, y + dy * (GRID + 0.1), "vss")
+        box("Metal5", x - PLATE, y + dy * (PLATE - 0.1), x + PLATE, y + dy * (RIM + 0.1), "vss")
+        box("TopMetal1", x - TIE, y + dy * (TOP - 1.0), x + TIE, y + dy * TIE, "vss")
 
 
-def plane(x0, y0, x1, y1, holes, net):
-    region = pya.Region(pya.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
-    for x, y, half in holes:
-        region -= pya.Region(pya.DBox(x - half, y - half, x + half, y + half).to_itype(layout.dbu))
-    for polygon in region.each():
-        for piece in polygon.decompose_trapezoids():
-            part = piece.bbox().to_dtype(layout.dbu)
-            put("Metal5", part.left, part.bottom, part.right, part.top, net)
+def tap(x, y, net):
+    put("TopMetal2", x - WIDE / 2, y - WIDE / 2, x + WIDE / 2, y + WIDE / 2, net)
+    put("TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+def bridge(corner_x, corner_y, turn, net):
+    box("TopMetal1", corner_x - BAR, corner_y - LANE - 1.64, corner_x + BAR, corner_y + LANE + 1.64, net)
+    for end in (-1, 1):
+        arm_x, arm_y = corner_x - end * turn * (LANE + 0.1), corner_y + end * LANE
+        box("TopMetal1", corner_x + end * turn * BAR, arm_y, arm_x, arm_y + end * 1.64, net)
+
+
+# The top plates of each half of Cs meet at the three corners between its two columns, where the
+# diagonals of the two sides cross. A TopMetal2 jumper joins one side's plates and a TopMetal1
+# bridge under it the other's. The jumpers carry xp in the left half and xn in the right, so
+# that the array stays point-symmetric with the sides exchanged.
+def corners(origin):
+    for side in (-1, 1):
+        pair = (-2, -1) if side < 0 else (1, 2)
+        corner_x = side * 1.5 * PITCH
+        jumper = "xp" if side < 0 else "xn"
+        for row in range(3):
+            corner_y = origin + (row - 1) * PITCH
+            turn = 1 if PLATES[ARRAY[row, pair[0]]][0] == jumper else -1
+            put("TopMetal2", corner_x - REACH - WIDE / 2, corner_y - WIDE / 2, corner_x + REACH + WIDE / 2,
+                corner_y + WIDE / 2, jumper)
+            for end in (-1, 1):
+                x = corner_x + end * turn * REACH
+                box("TopMetal2", x - WIDE / 2, corner_y, x + WIDE / 2, corner_y + end * REACH, jumper)
+            bridge(corner_x, corner_y, turn, other(jumper))
+
+        # taps at both corners of each unit on a jumper
+        for (row, column), name in ARRAY.items():
+            if column not in pair or PLATES[name][0] != jumper:
+                continue
+            x, y = centre(row, column, origin)
+            toward = 1 if x < corner_x else -1
+            for corner in (row - 1, row):
+                if 0 <= corner < 3:
+                    corner_y = origin + (corner - 1) * PITCH
+                    tap(corner_x - toward * REACH, corner_y + (REACH if y > corner_y else -REACH), jumper)
 
 
 def array(base):
-    # collector: top plate buses on TopMetal1 over a vss plane, which also shields the bottom plate
-    # columns that pass under it
-    via_y = base + 2.0
-    bus_n = via_y + 3.7
-    bus_p = bus_n + 3.7
-    origin = snap(bus_p + 1.0 + 2.0 + COVER + 2.5 * PITCH)
-    edge = 3 * PITCH + GRID + FRAME
-    bottom = origin - 2.5 * PITCH - GRID - FRAME
-    top_y = origin + 2.5 * PITCH + GRID + FRAME
+    # collector: the x runs just above the switches, the y jogs on Metal4 above them
+    run_y = base + 3.0
+    jog_y = run_y + 4.0
+    bottom = jog_y + 2.0
+    origin = snap(bottom + FRAME + RIM + 2.5 * PITCH)
+    edge = 3 * PITCH + RIM + FRAME
+    top_y = origin + 2.5 * PITCH + RIM + FRAME
+    under, over = origin - 2.0 * PITCH, origin + 2.0 * PITCH
 
-    holes = [(columns["xp"][0], bus_p, 1.0), (columns["xn"][0], bus_n, 1.0),
-             (columns["yp"][0], via_y, 1.0), (columns["yn"][0], via_y, 1.0)]
-    plane(-edge, base + 0.6, edge, bottom + FRAME, holes, "vss")
-
-    # grid and frame
+    # frame
+    box("Metal5", -edge, bottom, edge, bottom + FRAME, "vss")
     box("Metal5", -edge, top_y - FRAME, edge, top_y, "vss")
     box("Metal5", -edge, bottom + FRAME, -edge + FRAME, top_y, "vss")
     box("Metal5", edge - FRAME, bottom + FRAME, edge, top_y, "vss")
-    for k in range(-3, 3):
-        x = (k + 0.5) * PITCH
-        box("Metal5", x - (PITCH / 2 - GRID), bottom + FRAME, x + (PITCH / 2 - GRID), top_y, "vss")
-    for k in range(-1, 4):
-        y = origin + (k - 1.0) * PITCH
-        box("Metal5", -edge, y - (PITCH / 2 - GRID), edge, y + (PITCH / 2 - GRID), "vss")
 
     # dummy ring
     for row in range(-1, 5):
@@ -260,14 +290,12 @@ def array(base):
             side = (-1 if column < 0 else 1, 0) if abs(column) == 3 else (0, -1 if row < 0 else 1)
             dummy(*centre(row, column, origin), side)
 
-    # active units, each with a TopVia2 onto its own trunk and a Via4 onto its row's line
+    # active units, each with a Via4 onto its row's line
     for (row, column), name in ARRAY.items():
         x, y = centre(row, column, origin)
         top_net, bottom_net = PLATES[name]
         unit(x, y, top_net, bottom_net)
         placed.append((name, x, y))
-        trunk_x = x - TRUNK if name.endswith("p") else x + TRUNK
-        put("TopVia2", trunk_x - 0.45, y - 0.45, trunk_x + 0.45, y + 0.45)
         line = LINES.get(bottom_net, LINES["out"])
         stack("Metal4", "Metal5", x, y + line, bottom_net)
 
@@ -282,32 +310,63 @@ def array(base):
             stack("Metal3", "Metal4", columns[net][0], y + offset, net)
             lines[net].append(y + offset)
 
-    # top plate trunks, down to their buses or to the stacks of the y columns
-    ends = {"xp": bus_p, "xn": bus_n, "yp": via_y, "yn": via_y}
-    trunks = defaultdict(list)
-    for (row, column), name in ARRAY.items():
-        x, _ = centre(row, column, origin)
-        top_net = PLATES[name][0]
-        trunks[top_net].append(x - TRUNK if name.endswith("p") else x + TRUNK)
-    for net, xs in trunks.items():
-        for x in sorted(set(xs)):
-            put("TopMetal2", x - 1.0, ends[net] - 1.0, x + 1.0, origin + 2.5 * PITCH, net)
-            if net in ("xp", "xn"):
-                put("TopVia2", x - 0.45, ends[net] - 0.45, x + 0.45, ends[net] + 0.45)
-    buses = {}
-    for net, y in (("xp", bus_p), ("xn", bus_n)):
-        xs = trunks[net] + columns[net]
-        buses[net] = (min(xs) - 1.0, max(xs) + 1.0, y)
-        put("TopMetal1", min(xs) - 1.0, y - 1.0, max(xs) + 1.0, y + 1.0, net)
-        stack("Metal3", "TopMetal1", columns[net][0], y, net)
+    corners(origin)
+
+    # The halves of xp join in the lane above the top row and those of xn in the lane below the
+    # bottom row, each past the Cf unit between them.
+    for net, row, link_y in (("xp", 3, over), ("xn", 0, under)):
+        toward = 1 if link_y > origin else -1
+        ends_x = []
+        for column in (-1, 1):
+            x, y = centre(row, column, origin)
+            tap_x, tap_y = x - column * (TOP - INSIDE), y + toward * (TOP - INSIDE)
+            tap(tap_x, tap_y, net)
+            box("TopMetal2", tap_x - WIDE / 2, tap_y, tap_x + WIDE / 2, link_y + toward * WIDE / 2, net)
+            ends_x.append(tap_x)
+        box("TopMetal2", ends_x[0] - WIDE / 2, link_y - WIDE / 2, ends_x[1] + WIDE / 2, link_y + WIDE / 2,
+            net)
+
+    # each side leaves from its lowest unit beside its jumpers' corners, down the lane between the
+    # dummies, and runs to its column just above the switches
+    for net, column in (("xp", -2), ("xn", 1)):
+        corner_x = (-1.5 if net == "xp" else 1.5) * PITCH
+        x, y = centre(0, column, origin)
+        toward = 1 if x < corner_x else -1
+        tap_x, tap_y = corner_x - toward * REACH, y - TOP + INSIDE
+        tap(tap_x, tap_y, net)
+        box("TopMetal2", tap_x - WIDE / 2, under - WIDE / 2, tap_x + WIDE / 2, tap_y, net)
+        box("TopMetal2", tap_x - toward * WIDE / 2, under - WIDE / 2, corner_x, under + WIDE / 2, net)
+        put("TopMetal2", corner_x - WIDE / 2, run_y - WIDE / 2, corner_x + WIDE / 2, under + WIDE / 2, net)
+        box("TopMetal2", corner_x, run_y - WIDE / 2, columns[net][0], run_y + WIDE / 2, net)
+        stack("Metal3", "TopMetal2", columns[net][0], run_y, net)
+
+    # Cf: a trunk in the lane beside the centre column, tapped by each unit of its side. The two
+    # trunks are mirror images up to the top row, and pass under the xn link on TopMetal1.
     for net in ("yp", "yn"):
-        stack("Metal3", "TopMetal2", columns[net][0], via_y, net)
+        side = -1 if net == "yp" else 1
+        lane_x = side * 0.5 * PITCH
+        _, high = centre(3, 0, origin)
+        put("TopMetal2", lane_x - WIDE / 2, under + 3.0, lane_x + WIDE / 2, high + WIDE / 2, net)
+        put("TopMetal2", lane_x - WIDE / 2, jog_y - WIDE / 2, lane_x + WIDE / 2, under - 3.0, net)
+        put("TopMetal1", lane_x - 0.95, under - 4.95, lane_x + 0.95, under + 4.95, net)
+        for y in (under - 4.0, under + 4.0):
+            put("TopVia2", lane_x - 0.45, y - 0.45, lane_x + 0.45, y + 0.45)
+        for (row, column), name in ARRAY.items():
+            if PLATES[name][0] == net:
+                _, y = centre(row, column, origin)
+                tap_x = side * (TOP - INSIDE)
+                box("TopMetal2", lane_x, y - WIDE / 2, tap_x, y + WIDE / 2, net)
+                tap(tap_x, y, net)
+        stack("Metal4", "TopMetal2", lane_x, jog_y, net)
+        box("Metal4", lane_x, jog_y - 0.2, columns[net][0], jog_y + 0.2, net)
+        stack("Metal3", "Metal4", columns[net][0], jog_y, net)
 
     # every bottom plate column runs up past the last line, so that each crosses the lines of the
     # other three nets equally often; an output that saw more of bp or bn than the other output
     # would move the common mode of the shorted bottom plates with the signal
+    ends = {"xp": run_y, "xn": run_y, "yp": jog_y, "yn": jog_y}
     ends.update({net: max(max(ys) for ys in lines.values()) + 0.35 for net in lines})
-    return bottom, ends, buses
+    return bottom, ends, run_y
 
 
 # output load capacitors beside the switches, below the array
@@ -340,27 +399,29 @@ def loads():
 
 # The reset switch's own drain and source strips and their wiring put 1.2 fF between yp and outp
 # on Magic's extraction, which the schematic does not have and which lowers the charge gain by
-# 0.12 %. Each side gets four times that between xp and bp, a TopMetal1 plate over a Metal5 plate
-# beside the switches, sized on the extraction so that Cs/Cf stays at four.
-TRIM = 10.0
+# 0.12 %. Each side gets a TopMetal1 plate over a wider Metal5 plate between xp and bp, under its
+# side's run, sized on the ratio bench so that Cs/Cf stays at four with the array's own strays
+# (4.1 fF). The wide bottom plate takes the top plate's fringe, which would otherwise load the
+# summing node.
+TRIM = 7.7
+MARGIN = 3.0
 
 
-def trims(base, buses):
+def trims(base, run_y):
     for side in (-1, 1):
         top_net, bottom_net = ("xp", "bp") if side < 0 else ("xn", "bn")
-        x0, x1, bus_y = buses[top_net]
-        end = x0 + 1.0 if side < 0 else x1 - 1.0
-        y = base - 3.0 - TRIM / 2
-        x = end - side * (TRIM / 2 - 1.0)
-        box("Metal5", x - TRIM / 2 - 0.6, y - TRIM / 2 - 0.6, x + TRIM / 2 + 0.6, y + TRIM / 2 + 0.6, bottom_net)
+        y = base + 0.5
+        x = side * (26.6 + MARGIN + TRIM / 2)
+        reach = TRIM / 2 + MARGIN
+        box("Metal5", x - reach, y - reach, x + reach, y + reach, bottom_net)
         box("TopMetal1", x - TRIM / 2, y - TRIM / 2, x + TRIM / 2, y + TRIM / 2, top_net)
-        box("TopMetal1", end - 1.0, y, end + 1.0, bus_y, top_net)
+        put("TopVia2", x - 0.45, run_y - 0.45, x + 0.45, run_y + 0.45)
 
         # the bottom plate from its column on Metal4
         column_x = columns[bottom_net][0]
         box("Metal4", column_x, y - 0.15, x, y + 0.15, bottom_net)
         stack("Metal3", "Metal4", column_x, y, bottom_net)
-        stack("Metal4", "Metal5", x - side * (TRIM / 2), y, bottom_net)
+        stack("Metal4", "Metal5", x - side * (TRIM / 2 + MARGIN / 2), y, bottom_net)
 
 
 # ADC shields
@@ -421,9 +482,9 @@ def problems():
 if __name__ == "__main__":
     build(switches, PORTS)
     base = switches[-1].top
-    bottom, ends, buses = array(base)
+    bottom, ends, run_y = array(base)
     loads()
-    trims(base, buses)
+    trims(base, run_y)
     shields()
 
     # columns up into the collector and the array
@@ -432,8 +493,7 @@ if __name__ == "__main__":
         lift(net, highest[net], y)
     for x in columns["vss"]:
         lift("vss", highest["vss"], bottom + FRAME / 2, x)
-        for y in (base + 1.2, bottom + FRAME / 2):
-            stack("Metal3", "Metal5", x, y, "vss")
+        stack("Metal3", "Metal5", x, bottom + FRAME / 2, "vss")
 
     if "--centroids" in sys.argv:
         for name, (x, y, count) in sorted(centroids().items()):
