@@ -195,9 +195,10 @@ def bench_source(run, bench, netlists):
     if len(views) != 1:
         raise RunError(f"the run folders of bench {bench} hold different views of the cells")
     extracted, schematic = views.pop()
-    if netlist == "extracted" and not schematic:
-        return "extracted"
-    if netlist not in ("schematic", "extracted"):
+    # signoff calls the extractions that the configuration names (its extracted keys) configured
+    if netlist in ("extracted", "configured") and not schematic:
+        return "extracted layouts"
+    if netlist not in ("schematic", "extracted", "configured"):
         raise RunError(f"bench {bench}: unknown netlist {netlist!r} in values.csv")
     if not extracted:
         return "schematic"
@@ -644,7 +645,7 @@ def include_text(name, folder, corners, table, corner_rows, sources, offset_data
               f"{offset_data['typical']:.2f} mV. Over the {len(samples)} mismatch samples at {TYPICAL} it lies "
               f"between {min(samples):.2f} and {max(samples):.2f} mV, with a mean of {np.mean(samples):.2f} mV "
               f"and a standard deviation of {offset_data['sigma']:.2f} mV ({offset_data['sigma'] / GAIN:.2f} mV "
-              f"referred to the input). The source is the {sources['settle']} ({name}).", ""]
+              f"referred to the input). It comes from the settle testbench on the {sources['settle']} ({name}).", ""]
 
     lines += [".. part: noise", ""]
     columns = list(noise_data)

@@ -236,11 +236,12 @@ build/signoff/notaboost. The mismatch rows use fixed-seed samples at tt.
 
 The Source column gives the view of the circuit that each testbench simulated. Testbenches that
 instantiate the core whole (settle, thd, dcgain, noise and startup) simulate the capacitance
-extraction of the drawn core, with each set of parallel fingers as one device, and the schematics
-of the bias generator and, where the testbench has one, the sampling network. The loop testbenches and headroom reach inside the core, so they
-simulate the schematics of its blocks. The two rows of the model come from the model, whose
-parameters come from block runs at the same corner (see Model below). signoff labels all of these
-rows "on the schematic", because part of every circuit is schematic.
+extractions of the drawn core, bias generator and sampling network, with each set of parallel
+fingers as one device. The loop testbenches and headroom reach inside the core, so they simulate
+the schematics of its blocks, with the drawn core's capacitance in the loop testbenches, and the
+extractions of the bias generator and, in the loop testbenches, the sampling network. signoff
+labels their rows "on the schematic". The two rows of the model come from the model, whose
+parameters come from block runs at the same corner (see Model below).
 
 The testbenches of the stage drive vinp and vinn through 1 kohm, the clocks through 100 ohm and
 vdd through 1 ohm, load adcp and adcn with a 1 pF ``cap_cmim`` each, and feed iref from an ideal
@@ -382,16 +383,17 @@ cmfb capacitors are built from matched units.
 
 .. figure:: sampler_layout.png
 
-   The drawn sampling network, 164.7 x 234.7 um, pictured by layout/png.py from
+   The drawn sampling network, 180.9 x 247.5 um, pictured by layout/png.py from
    build/gds/sampler.gds of the commit that the characteristics name. Drawn layout, not a
    simulation result.
 
 The sampling network's Cs and Cf units of both sides form one array of 0.5 pF units, four rows of
 five inside a ring of dummies. The centre column holds the Cf units and the other columns a
 checkerboard of Cs that is point-symmetric about the centre, so that every capacitor's units share
-the array's centroid. The top plates rise to trunks whose p and n halves mirror each other down to
-the switches, and the switches of the two sides mirror each other about the array's axis, below
-it, with Cx on either side. The ADC switches and their nodes are fenced with vss from every net
+the array's centroid. Plates of different nets stand 8 um apart, each half of Cs is joined at its
+corners by short jumpers that never pass over another net's plate, and each side runs down a lane
+of its own, the mirror of the other's, to the switches. The switches of the two sides mirror each
+other about the array's axis, below it, with Cx on either side. The ADC switches and their nodes are fenced with vss from every net
 that moves while the ADC holds its sample.
 
 .. figure:: bias_layout.png

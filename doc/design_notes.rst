@@ -752,6 +752,19 @@ of its time constant, which such a step never passes through. settle_post.py now
 constant out with a note when the step passes through no fitting band, and still gives the gain,
 -0.0013 under the crossed booster; tests/test_settle.py holds both cases on synthetic records.
 
+With the bias generator and the sampler drawn, the clean-clone CI run took 34.3 minutes (2056 s,
+commit 93a261c) against 29.2 minutes on commit 5bbfeab, with every row, corner, sample and planted
+fault kept. The spec rows took 1618 s against 1454 s, and the runs of sampler.toml and bias.toml
+about a minute. The loop decks, which the model bench also runs, lost the most. With both blocks
+extracted, three of the held sampling phase's operating points (its op and two of its ac runs)
+no longer converge by gmin stepping and fall back on source stepping. loop_boostn at tt took 64
+to 76 s on both extractions against 51 to 58 s on both schematics, and 54 and 57 s with only one
+of the two extracted (two runs at a time on 8 cores, from the deck of the clean-clone CI run of
+commit f140fdc). A settle_fast run took the same time on both views. Allowing 400 Newton
+iterations before stepping (itl1) did not help, and no cheaper form of those operating points was
+found that keeps their checks, so the time stays above the 30-minute aim and is listed in
+signoff/pending.
+
 Crossings of both modes
 -----------------------
 
@@ -800,11 +813,35 @@ On the first extraction of the drawn sampler each side's charge gain was 0.12 % 
 schematic's (0.167 % and 0.089 %), against the block's limit of 0.05 %. The reset switch's own
 source and drain strips and their wiring put 1.2 fF between yp and outp, in parallel with Cf,
 which the schematic doesn't have and which the switch's drawn size can't avoid. Each side now has
-a 10 um TopMetal1 plate over a Metal5 plate between xp and bp beside the switches, about 5.2 fF
-and so four times the excess, sized on Magic's extraction. The deviation is then 0.0011 % to
-0.0053 % over the five corners (``signoff run signoff/sampler.toml``). The trim follows the
-extraction's coefficients, so a change of the reset switch or its wiring needs the plate sized
-again.
+a TopMetal1 plate over a Metal5 plate between xp and bp, which returns four times the excess to Cs,
+sized on Magic's extraction. In the first cut it was a 10 um plate of 5.2 fF beside the switches,
+and the deviation was 0.0011 % to 0.0053 % over the five corners (``signoff run
+signoff/sampler.toml``). With the array redrawn for less summing-node capacitance (next section)
+each unit's own plate capacitance changed, and the trim is a 7.7 um plate of 4.1 fF under each
+side's route, sized so that the mean of the two sides' gains equals the schematic's. The trim
+follows the extraction's coefficients, so a change of the reset switch or its wiring needs the
+plate sized again.
+
+Summing-node capacitance of the array
+-------------------------------------
+
+With the first drawn array the stage's settling time constant at tt rose from 11.76 to 12.64 ns,
+and at ss_hot from 15.34 to 16.32 ns, where the stretch goal of 0.01 % at 150 ns was then missed
+(0.0153 %, clean-clone CI run of commit f140fdc). The summing nodes carried far more than the
+schematic's 5 fF: xp had 245 fF in all, of it 85 fF to xn and 113 fF to vss. A capacitor between
+xp and xn counts twice in the differential mode, and both lower the feedback factor. The Csp and
+Csn plates of the checkerboard stood 1.7 um apart, with their top plates grown over the whole
+bottom plate and onto a vss grid, and the xp and xn buses ran side by side over a vss plane. The
+array now has a pitch of 25.7 um, so plates of different nets are 8 um apart, each top plate is
+only the kit cell's own, nothing of vss lies under a top-plate net, each half of Cs is joined at
+the corners between its columns by short TopMetal2 jumpers and TopMetal1 bridges that never pass
+over another net's plate, and each side runs to the switches down its own lane. xp then has 71 fF
+in all, 4 fF of it to xn, and yp 34 fF (Magic's extraction of build/gds/sampler.gds). Of xp's, about
+12 fF is inside the stop and sxy switches and 19 fF the fringe of the kit's own top plates. The
+time constant at tt is 12.04 ns (``signoff sim signoff/notaboost.toml settle --corner tt``). The
+block grew from 164.7 x 234.7 um to 180.9 x 247.5 um. The sides' charge gains now differ by about
+0.018 %, since each side's link passes a Cf unit of the other side, and both stay within 0.011 % of
+the schematic's.
 
 Bent resistors of the bias generator
 ------------------------------------

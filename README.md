@@ -28,50 +28,47 @@ sg13_hv device on the 3.3 V supply and every capacitor a kit `cap_cmim`.
 ## Results
 
 The tables are the spec/table.md files of the `signoff run` of each configuration that `.ci/run`
-made on a clean clone of commit 5bbfeab with an empty HOME, over the five corners and the mismatch
-samples. Every row of both modes is met at every corner of its row. signoff/core.toml ended
-SIGNOFF PASS, and signoff/notaboost.toml ended SIGNOFF OPEN, whose one open item is the listed miss
-of the open Cs unit; the other four planted slips were caught. The whole run took 29.2 minutes
-(1751 s) on 8 cores, 24.2 of them the stage's rows and 3.3 the planted faults. Its longest runs
-were thd at 197 to 240 s each, the model at 168 to 213 s and model_fast at 144 to 203 s. The
-clean-clone run of commit 7a8010d, from which the datasheet's tables come, gave the same tables
-in 29.5 minutes.
+made on a clean clone of commit 93a261c with an empty HOME, over the five corners and the mismatch
+samples. Every binding row of both modes is met at every corner of its row. signoff/core.toml,
+signoff/sampler.toml and signoff/bias.toml ended SIGNOFF PASS, and signoff/notaboost.toml ended
+SIGNOFF OPEN, whose one open item is the listed miss of the open Cs unit; the other four planted
+slips were caught. The whole run took 34.3 minutes (2056 s) on 8 cores, 27.0 of them the stage's
+rows and 4.2 the planted faults, against 29.2 minutes before the bias generator and the sampler
+were drawn (see the design notes, section "Verification time").
 
-signoff labels the stage's rows "on the schematic" because the bias generator and the sampler are
-not drawn. The core in them is the extraction of the drawn core wherever a bench instantiates it
-whole, with each set of parallel fingers as one device (see Verification): the closed-loop gain, settling, supply current, offset, DC gain, start-up, THD, noise and
-mode-change rows come from the extracted core with the schematics of the bias generator and,
-where the bench has one, the sampler. The phase margins and the headroom rows come from the
-schematics of the core's blocks, because their benches reach inside the core, and the phase
-margins carry the drawn core's capacitance. The rows of the model come from the model, whose
-parameters come from block runs on the extracted core and the schematics of the sampler and bias
-generator, with the booster loops on the schematics of the core's blocks and the drawn
-capacitance. The last row of the first table is the project's own, not the specification's.
+Every bench that instantiates the stage whole simulates the three extractions (signoff labels
+those rows "met"). The phase margins and the headroom rows come from the schematics of the core's
+blocks, because their benches reach inside the core, with the extractions of the bias generator
+and the sampler, and the phase margins carry the drawn core's capacitance; signoff labels them
+"on the schematic". The rows of the model come from the model, whose parameters come from block
+runs on the same views, with the booster loops on the schematics of the core's blocks. The stretch
+goal of 0.01 % at 150 ns is missed at ss_hot by 0.000326 % (it gates nothing). The last row of the
+first table is the project's own, not the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9993 |  | tt | 3.9993 | 3.9993 | met on the schematic |
-| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9995 | met on the schematic |
-| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.9965 |  | tt sample 1 | 3.9965 | 4.0005 | met on the schematic |
-| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000554 | % | ss_hot | 7.4e-05 | 0.000554 | met on the schematic |
-| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.008552 | % | ss_hot | 0.000124 | 0.008552 | met on the schematic (stretch) |
-| supply current including the reference | at most 1.2 | 1.0589 | mA | tt | 1.0589 | 1.0589 | met on the schematic |
-| untrimmed differential output offset, one sigma | no limit | 9.2957 | mV | tt, sigma of 8 samples | 9.2957 | 9.2957 | measured on the schematic (stretch) |
-| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 123.35 | dB | ff_cold | 123.35 | 131.68 | met on the schematic |
-| main loop phase margin, amplification phase | at least 60 | 90.8 | deg | ff_cold | 90.8 | 94.65 | met on the schematic |
-| main loop phase margin, sampling-phase reset | at least 50 | 75.37 | deg | ff_hot | 75.37 | 77.92 | met on the schematic |
-| NMOS-cascode booster loop phase margin | at least 55 | 72.8 | deg | ss_hot | 72.8 | 73.15 | met on the schematic |
+| closed-loop gain, full-scale steps, typical corner | at least 3.98, at most 4.02 | 3.9992 |  | tt | 3.9992 | 3.9992 | met |
+| closed-loop gain, full-scale steps | at least 3.98, at most 4.02 | 3.9985 |  | ff_cold | 3.9985 | 3.9994 | met |
+| closed-loop gain under mismatch | at least 3.98, at most 4.02 | 3.996 |  | tt sample 1 | 3.996 | 4.0008 | met |
+| settling error 200 ns into amplification, full-scale step | at most 0.025 | 0.000612 | % | ss_hot | 5.5e-05 | 0.000612 | met |
+| settling error 150 ns into amplification, full-scale step | at most 0.01 | 0.010326 | % | ss_hot | 0.000115 | 0.010326 | missed (stretch) |
+| supply current including the reference | at most 1.2 | 1.0589 | mA | tt | 1.0589 | 1.0589 | met |
+| untrimmed differential output offset, one sigma | no limit | 9.2996 | mV | tt, sigma of 8 samples | 9.2996 | 9.2996 | measured (stretch) |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output | at least 86 | 123.34 | dB | ff_cold | 123.34 | 131.67 | met |
+| main loop phase margin, amplification phase | at least 60 | 90.78 | deg | ff_cold | 90.78 | 94.52 | met on the schematic |
+| main loop phase margin, sampling-phase reset | at least 50 | 75.68 | deg | ff_hot | 75.68 | 78.2 | met on the schematic |
+| NMOS-cascode booster loop phase margin | at least 55 | 72.76 | deg | ss_hot | 72.76 | 73.15 | met on the schematic |
 | PMOS-cascode booster loop phase margin | at least 55 | 77.04 | deg | ss_cold | 77.04 | 79.73 | met on the schematic |
-| main common-mode loop phase margin, worse of both phases | at least 45 | 87.95 | deg | ss_hot | 87.95 | 89.32 | met on the schematic |
-| NMOS-cascode booster common-mode loop phase margin | at least 45 | 67.16 | deg | ss_cold | 67.16 | 69.21 | met on the schematic |
-| PMOS-cascode booster common-mode loop phase margin | at least 45 | 76.26 | deg | ff_cold | 76.26 | 78 | met on the schematic |
-| error of the 20th sample after a supply ramp | at most 0.025 | 0.00033 | % | ss_cold | 1e-05 | 0.00033 | met on the schematic |
-| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -85.38 | dBc | ff_cold | -112.69 | -85.38 | met on the schematic |
-| THD under mismatch | at most -70 | -93.49 | dBc | tt sample 4 | -105.9 | -93.49 | met on the schematic |
-| THD at the typical corner | at most -80 | -112.69 | dBc | tt | -112.69 | -112.69 | met on the schematic (stretch) |
-| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.18 | uV | ff_hot | 55.93 | 77.18 | met on the schematic |
-| dynamic range on the model, 4096-point spectrum | at least 66 | 67.196 | dB | ff_hot | 67.196 | 69.993 | met on the schematic |
-| model settling time to 0.025% against the transistors | at most 10 | 1.2 | % | tt | 1.2 | 1.2 | met on the schematic |
+| main common-mode loop phase margin, worse of both phases | at least 45 | 88.02 | deg | ss_hot | 88.02 | 89.38 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin | at least 45 | 67.19 | deg | ss_cold | 67.19 | 69.24 | met on the schematic |
+| PMOS-cascode booster common-mode loop phase margin | at least 45 | 76.24 | deg | ff_cold | 76.24 | 77.98 | met on the schematic |
+| error of the 20th sample after a supply ramp | at most 0.025 | 0.0005 | % | ff_cold | 6e-05 | 0.0005 | met |
+| THD, 2 Vpp differential coherent tone, 64-point record | at most -70 | -87.84 | dBc | ff_cold | -113.6 | -87.84 | met |
+| THD under mismatch | at most -70 | -98.59 | dBc | tt sample 4 | -113.63 | -98.59 | met |
+| THD at the typical corner | at most -80 | -113.6 | dBc | tt | -113.6 | -113.6 | met (stretch) |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C | at most 85 | 77.15 | uV | ff_hot | 55.93 | 77.15 | met |
+| dynamic range on the model, 4096-point spectrum | at least 66 | 67.2 | dB | ff_hot | 67.2 | 69.994 | met on the schematic |
+| model settling time to 0.025% against the transistors | at most 10 | 1.04 | % | tt | 1.04 | 1.04 | met on the schematic |
 | least vds - vdsat of the main cascodes, booster output devices and booster tails at -1, 0 and +1 V output | at least 100 | 115.6 | mV | ss_hot | 115.6 | 320.5 | met on the schematic |
 
 The 4 MS/s mode, with `fast` high, is judged by rows of the project's own, each with the limit and the
@@ -79,33 +76,55 @@ corners of its 2 MS/s row, with mismatch at tt; the mode change is judged at eve
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop gain, full-scale steps, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9994 | met on the schematic |
-| closed-loop gain under mismatch, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9965 |  | tt sample 1 | 3.9965 | 4.0005 | met on the schematic |
-| settling error 115 ns into amplification, full-scale step, 4 MS/s mode | at most 0.025 | 0.003151 | % | ss_hot | 0.000135 | 0.003151 | met on the schematic |
-| supply current including the reference, 4 MS/s mode | at most 2.4 | 1.9576 | mA | tt | 1.9576 | 1.9576 | met on the schematic |
-| open-loop DC gain, worst of -1, 0 and +1 V differential output, 4 MS/s mode | at least 86 | 119.92 | dB | ff_cold | 119.92 | 129.76 | met on the schematic |
-| main loop phase margin, amplification phase, 4 MS/s mode | at least 60 | 91.45 | deg | ff_cold | 91.45 | 97.17 | met on the schematic |
-| main loop phase margin, sampling-phase reset, 4 MS/s mode | at least 50 | 71.87 | deg | ff_hot | 71.87 | 75.17 | met on the schematic |
-| NMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 73.97 | deg | ff_hot | 73.97 | 74.55 | met on the schematic |
+| closed-loop gain, full-scale steps, 4 MS/s mode | at least 3.98, at most 4.02 | 3.9984 |  | ff_cold | 3.9984 | 3.9993 | met |
+| closed-loop gain under mismatch, 4 MS/s mode | at least 3.98, at most 4.02 | 3.996 |  | tt sample 1 | 3.996 | 4.0007 | met |
+| settling error 115 ns into amplification, full-scale step, 4 MS/s mode | at most 0.025 | 0.003741 | % | ss_hot | 0.000144 | 0.003741 | met |
+| supply current including the reference, 4 MS/s mode | at most 2.4 | 1.9576 | mA | tt | 1.9576 | 1.9576 | met |
+| open-loop DC gain, worst of -1, 0 and +1 V differential output, 4 MS/s mode | at least 86 | 119.92 | dB | ff_cold | 119.92 | 129.73 | met |
+| main loop phase margin, amplification phase, 4 MS/s mode | at least 60 | 91.39 | deg | ff_cold | 91.39 | 96.98 | met on the schematic |
+| main loop phase margin, sampling-phase reset, 4 MS/s mode | at least 50 | 72.09 | deg | ff_hot | 72.09 | 75.45 | met on the schematic |
+| NMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 73.94 | deg | ff_hot | 73.94 | 74.52 | met on the schematic |
 | PMOS-cascode booster loop phase margin, 4 MS/s mode | at least 55 | 77.73 | deg | ss_cold | 77.73 | 80.27 | met on the schematic |
-| main common-mode loop phase margin, worse of both phases, 4 MS/s mode | at least 45 | 90.69 | deg | ss_hot | 90.69 | 92.11 | met on the schematic |
-| NMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 68.11 | deg | ss_cold | 68.11 | 70.55 | met on the schematic |
-| PMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 76.35 | deg | ff_cold | 76.35 | 78.28 | met on the schematic |
-| error of the sample 10 us after the start of a supply ramp against the sample 5 us later, 4 MS/s mode | at most 0.025 | 0.00073 | % | ff_cold | 0 | 0.00073 | met on the schematic |
-| THD, 2 Vpp differential coherent tone, 64-point record, 4 MS/s mode | at most -70 | -85.56 | dBc | ff_cold | -113.84 | -85.56 | met on the schematic |
-| THD under mismatch, 4 MS/s mode | at most -70 | -93.67 | dBc | tt sample 4 | -106.37 | -93.67 | met on the schematic |
-| input-referred sampled noise, differential rms, estimate from .noise and kT/C, 4 MS/s mode | at most 85 | 79.14 | uV | ff_hot | 56.96 | 79.14 | met on the schematic |
-| least vds - vdsat of the main cascodes, booster output devices, booster tails and the ota tail at -1, 0 and +1 V output, 4 MS/s mode | at least 100 | 139.4 | mV | ss_hot | 139.4 | 337.5 | met on the schematic |
-| dynamic range on the model, 4096-point spectrum, 4 MS/s mode | at least 66 | 66.979 | dB | ff_hot | 66.979 | 69.835 | met on the schematic |
-| model settling time to 0.025% against the transistors, 4 MS/s mode | at most 10 | 1.38 | % | tt | 1.38 | 1.38 | met on the schematic |
-| error of the third conversion after a change of the mode pin against the same input's settled conversion in the new mode, worst of four changes | at most 0.025 | 0.003011 | % | ss_hot | 0.00064 | 0.003011 | met on the schematic |
+| main common-mode loop phase margin, worse of both phases, 4 MS/s mode | at least 45 | 90.55 | deg | ss_hot | 90.55 | 91.89 | met on the schematic |
+| NMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 68.14 | deg | ss_cold | 68.14 | 70.58 | met on the schematic |
+| PMOS-cascode booster common-mode loop phase margin, 4 MS/s mode | at least 45 | 76.34 | deg | ff_cold | 76.34 | 78.27 | met on the schematic |
+| error of the sample 10 us after the start of a supply ramp against the sample 5 us later, 4 MS/s mode | at most 0.025 | 0.0007 | % | ff_hot | 6e-05 | 0.0007 | met |
+| THD, 2 Vpp differential coherent tone, 64-point record, 4 MS/s mode | at most -70 | -88.53 | dBc | ff_cold | -114.67 | -88.53 | met |
+| THD under mismatch, 4 MS/s mode | at most -70 | -99.23 | dBc | tt sample 4 | -113.56 | -99.23 | met |
+| input-referred sampled noise, differential rms, estimate from .noise and kT/C, 4 MS/s mode | at most 85 | 79.12 | uV | ff_hot | 56.96 | 79.12 | met |
+| least vds - vdsat of the main cascodes, booster output devices, booster tails and the ota tail at -1, 0 and +1 V output, 4 MS/s mode | at least 100 | 139.4 | mV | ss_hot | 139.4 | 337.6 | met on the schematic |
+| dynamic range on the model, 4096-point spectrum, 4 MS/s mode | at least 66 | 66.981 | dB | ff_hot | 66.981 | 69.835 | met on the schematic |
+| model settling time to 0.025% against the transistors, 4 MS/s mode | at most 10 | 1.21 | % | tt | 1.21 | 1.21 | met on the schematic |
+| error of the third conversion after a change of the mode pin against the same input's settled conversion in the new mode, worst of four changes | at most 0.025 | 0.004162 | % | ss_cold | 0.000767 | 0.004162 | met |
 
-The drawn core on its own (signoff/core.toml): zero DRC errors, an LVS match, capacitance
-extraction, and this row on the extraction with the schematic bias generator, in the same run.
+The drawn blocks on their own, each in its own configuration with zero DRC errors, an LVS match,
+capacitance extraction and its rows on the extraction at every corner. The core's row is the
+specification's; those of the sampler and the bias generator are the project's own, each against
+the block's schematic run at the same corner.
+
+signoff/core.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain of the extracted core, worst of -1, 0 and +1 V differential output | at least 86 | 123.29 | dB | ff_cold | 123.29 | 131.5 | met |
+| open-loop DC gain of the extracted core, worst of -1, 0 and +1 V differential output | at least 86 | 123.3 | dB | ff_cold | 123.3 | 131.52 | met |
+
+signoff/sampler.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| deviation of the p side's charge gain Cs/Cf on the extraction from the schematic's | at most 0.05 | 0.01114 | % | ss_cold | 0.00833 | 0.01114 | met |
+| deviation of the n side's charge gain Cs/Cf on the extraction from the schematic's | at most 0.05 | 0.01028 | % | ff_cold | 0.00506 | 0.01028 | met |
+
+signoff/bias.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst deviation of the voltage lines vbp, vbcn, vbcp, vbcm, vbpf and vbnf on the extraction from the schematic's, both modes | at most 1 | 0.0231 | mV | ss_hot | 0.0183 | 0.0231 | met |
+| worst deviation of the booster currents ibn and ibp on the extraction from the schematic's, both modes | at most 0.5 | 0.0001 | % | ff_hot | 0 | 0.0001 | met |
+
+The two sides' Cs/Cf differ only at random: from the kit's cap_cmim mismatch law, one side's ratio
+has a sigma of 0.043 % and the difference of the two sides' ratios 0.061 % (the datasheet gives the
+derivation).
 
 ## Pins
 
@@ -165,7 +184,7 @@ doc/sampler_layout.png and doc/bias_layout.png are their pictures, drawn by layo
 | Block | Size | Drawing |
 |---|---|---|
 | core | 75.5 x 303.0 um | the input pair common-centroid in two cross-coupled rows with dummies at both ends and its own guard ring; the matched sinks, sources and cascodes interdigitated with the fast mode's fingers among them; the CMFB capacitors unit-matched. The script refuses a core whose ota halves (fnp and fnn, spp and spn, outp and outn) differ in finger count or centroid |
-| sampler | 164.7 x 234.7 um | Cs and Cf of both sides in one array of twenty 0.5 pF units inside a ring of 22 dummies, every capacitor's units on the array's centroid, which the script checks; mirrored top-plate trunks and switches; Cx beside the switches; a trim plate on each side that returns the reset switch's own strip capacitance to Cs/Cf; the ADC nodes fenced with vss |
+| sampler | 180.9 x 247.5 um | Cs and Cf of both sides in one array of twenty 0.5 pF units inside a ring of 22 dummies, every capacitor's units on the array's centroid, which the script checks; plates of different nets 8 um apart, each half of Cs joined by short jumpers at its corners, equal mirrored routes to the switches, mirrored switches; Cx beside the switches; a trim plate on each side that returns the reset switch's own strip capacitance to Cs/Cf; the ADC nodes fenced with vss |
 | bias | 67.5 x 129.2 um | each mirror in one row with the diode that it copies, the fast-mode replica beside the replica that it copies, each level diode beside the cascode that it biases, the filter capacitors as cap_cmim, the rppd resistors with one bend |
 
 The reference manual of the stage, with its pins, timing, power-up order, operation and
@@ -238,7 +257,7 @@ signed off. There are four configurations:
 |---|---|
 | signoff/notaboost.toml | every bench at the five corners and under mismatch, held to the specification, and the project's own headroom row (at least 100 mV); the rows of the fast mode, the project's own, with the limits and corners of the 2 MS/s rows, and the mode change at every corner; the planted faults, each aimed at the shortest row that catches it: the crossed booster and the stuck booster (function_tt), the fast-line pull-up of the wrong polarity (settling_fast), and two aimed at the model (model_agreement): the open NMOS halves of the ADC switches, and an open Cs unit on one side, which is a listed miss |
 | signoff/core.toml | the drawn core: DRC, LVS, capacitance extraction and the DC gain of the extracted core at every corner; the planted layout fault |
-| signoff/sampler.toml | the drawn sampler: DRC, LVS, capacitance extraction, and each side's charge gain Cs/Cf on the extraction within 0.05 % of the schematic's at every corner (the project's own limit, benches/sampler_ratio.py); the planted unit whose top plate lands on the other side's trunk, which LVS must catch |
+| signoff/sampler.toml | the drawn sampler: DRC, LVS, capacitance extraction, and each side's charge gain Cs/Cf on the extraction within 0.05 % of the schematic's at every corner (the project's own limit, benches/sampler_ratio.py); the planted p-side unit strapped to the n side's plate beside it, which LVS must catch |
 | signoff/bias.toml | the drawn bias generator: DRC, LVS, capacitance extraction, and the worst deviation of every output line from the schematic's in both modes at every corner (the project's own limits, 1 mV and 0.5 %, benches/bias_lines.py) |
 
 What is not met yet is listed in signoff/pending, which CI prints.
