@@ -1,12 +1,12 @@
 Crossings
 =========
 
-Written by crossings/run.py from ``make crossings`` on commit 51e6f8b. Each block's
+Written by crossings/run.py from ``make crossings`` on commit 2dd461f. Each block's
 shortest bench of both modes was run once at each crossing with ``signoff sim`` and no mismatch.
-The dcgain, noise, settle, startup and thd benches simulate the drawn core's extraction, with its
-parallel fingers as one device each, and the schematics of the bias generator and the sampler;
-headroom and the loop benches, which reach inside the core,
-simulate its blocks' schematics with the drawn capacitance. thd and thd_fast ran at the four
+The dcgain, noise, settle, startup and thd benches simulate the extractions of the drawn core,
+bias generator and sampler, with their parallel fingers as one device each; headroom and the
+loop benches, which reach inside the core, simulate its blocks' schematics with the drawn
+capacitance and the other two extractions. thd and thd_fast ran at the four
 skewed crossings, and with five mismatch samples at ff_cold and ff_hot of the specification's
 corners, where their margin is smallest. Each status is signoff's own.
 
@@ -22,157 +22,157 @@ corners, where their margin is smallest. Each status is signoff's own.
      - ff_wcs_cold
      - 131.26 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain
      - fs_cold
-     - 128.31 dB
+     - 128.3 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain
      - fs_hot
      - 128.72 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain
      - sf_cold
      - 128.53 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain
      - sf_hot
      - 128.81 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain
      - ss_bcs_hot
      - 125.1 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain_fast
      - ff_wcs_cold
      - 129.12 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain_fast
      - fs_cold
-     - 125.44 dB
+     - 125.43 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain_fast
      - fs_hot
-     - 125.46 dB
+     - 125.45 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain_fast
      - sf_cold
      - 125.71 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain_fast
      - sf_hot
      - 125.43 dB
      - at least 86
-     - met on the schematic
+     - met
    * - dc_gain_fast
      - ss_bcs_hot
      - 120.95 dB
      - at least 86
-     - met on the schematic
+     - met
    * - function
      - ff_wcs_cold
-     - 3.99892
+     - 3.998931
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function
      - fs_cold
-     - 3.999123
+     - 3.999074
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function
      - fs_hot
-     - 3.999306
+     - 3.99923
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function
      - sf_cold
-     - 3.999118
+     - 3.999093
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function
      - sf_hot
-     - 3.999263
+     - 3.999215
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function
      - ss_bcs_hot
-     - 3.999274
+     - 3.99919
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_fast
      - ff_wcs_cold
-     - 3.998913
+     - 3.998901
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_fast
      - fs_cold
-     - 3.999104
+     - 3.999035
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_fast
      - fs_hot
-     - 3.999277
+     - 3.999187
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_fast
      - sf_cold
-     - 3.999087
+     - 3.99905
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_fast
      - sf_hot
-     - 3.999243
+     - 3.999171
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_fast
      - ss_bcs_hot
-     - 3.999269
+     - 3.999148
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_tt
      - ff_wcs_cold
-     - 3.99892
+     - 3.998931
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_tt
      - fs_cold
-     - 3.999123
+     - 3.999074
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_tt
      - fs_hot
-     - 3.999306
+     - 3.99923
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_tt
      - sf_cold
-     - 3.999118
+     - 3.999093
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_tt
      - sf_hot
-     - 3.999263
+     - 3.999215
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - function_tt
      - ss_bcs_hot
-     - 3.999274
+     - 3.99919
      - at least 3.98, at most 4.02
-     - met on the schematic
+     - met
    * - headroom
      - ff_wcs_cold
-     - no figure
-     - 
-     - not measured: 1 of 1 runs gave no value: at ff_wcs_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_wcs_cold-0-headroom-dcgain/spec/headroom/ff_wcs_cold/run.log
+     - 203.3 mV
+     - at least 100
+     - met on the schematic
    * - headroom
      - fs_cold
      - 250.4 mV
@@ -180,7 +180,7 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - headroom
      - fs_hot
-     - 177 mV
+     - 177.1 mV
      - at least 100
      - met on the schematic
    * - headroom
@@ -200,7 +200,7 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - headroom_fast
      - ff_wcs_cold
-     - 219.6 mV
+     - 219.7 mV
      - at least 100
      - met on the schematic
    * - headroom_fast
@@ -220,7 +220,7 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - headroom_fast
      - sf_hot
-     - 200 mV
+     - 200.1 mV
      - at least 100
      - met on the schematic
    * - headroom_fast
@@ -230,212 +230,212 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - noise
      - ff_wcs_cold
-     - 56.01 uV
-     - at most 85
-     - met on the schematic
+     - no figure
+     - 
+     - not measured: 1 of 1 runs gave no value: at ff_wcs_cold, the post of bench noise exited with 1: a held-phase operating point fell back on the transient method; see build/crossings/ff_wcs_cold-0-headroom-dcgain/spec/noise/ff_wcs_cold/post.log
    * - noise
      - fs_cold
-     - 58.85 uV
+     - 58.83 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise
      - fs_hot
-     - 73.03 uV
+     - 73.02 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise
      - sf_cold
-     - 58.7 uV
+     - 58.68 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise
      - sf_hot
-     - 72.87 uV
+     - 72.86 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise
      - ss_bcs_hot
-     - 77.05 uV
+     - 77.04 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise_fast
      - ff_wcs_cold
-     - 57.23 uV
+     - 57.22 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise_fast
      - fs_cold
-     - 60.06 uV
+     - 60.05 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise_fast
      - fs_hot
      - 74.51 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise_fast
      - sf_cold
-     - 59.85 uV
+     - 59.84 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise_fast
      - sf_hot
      - 74.32 uV
      - at most 85
-     - met on the schematic
+     - met
    * - noise_fast
      - ss_bcs_hot
-     - 79 uV
+     - 79.01 uV
      - at most 85
-     - met on the schematic
+     - met
    * - pm_amplification
      - ff_wcs_cold
-     - 91.15 deg
+     - 91.12 deg
      - at least 60
      - met on the schematic
    * - pm_amplification
      - fs_cold
-     - 92.42 deg
+     - 92.34 deg
      - at least 60
      - met on the schematic
    * - pm_amplification
      - fs_hot
-     - 93.32 deg
+     - 93.22 deg
      - at least 60
      - met on the schematic
    * - pm_amplification
      - sf_cold
-     - 92.9 deg
+     - 92.81 deg
      - at least 60
      - met on the schematic
    * - pm_amplification
      - sf_hot
-     - 93.82 deg
+     - 93.71 deg
      - at least 60
      - met on the schematic
    * - pm_amplification
      - ss_bcs_hot
-     - 94.08 deg
+     - 93.95 deg
      - at least 60
      - met on the schematic
    * - pm_amplification_fast
      - ff_wcs_cold
-     - 91.96 deg
+     - 91.9 deg
      - at least 60
      - met on the schematic
    * - pm_amplification_fast
      - fs_cold
-     - 93.84 deg
+     - 93.72 deg
      - at least 60
      - met on the schematic
    * - pm_amplification_fast
      - fs_hot
-     - 95.16 deg
+     - 95 deg
      - at least 60
      - met on the schematic
    * - pm_amplification_fast
      - sf_cold
-     - 94.57 deg
+     - 94.43 deg
      - at least 60
      - met on the schematic
    * - pm_amplification_fast
      - sf_hot
-     - 95.9 deg
+     - 95.74 deg
      - at least 60
      - met on the schematic
    * - pm_amplification_fast
      - ss_bcs_hot
-     - 96.15 deg
+     - 95.94 deg
      - at least 60
      - met on the schematic
    * - pm_boost_n
      - ff_wcs_cold
-     - 73.24 deg
+     - 73.23 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n
      - fs_cold
-     - 73.45 deg
+     - 73.41 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n
      - fs_hot
-     - 73.18 deg
+     - 73.14 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n
      - sf_cold
-     - 72.75 deg
+     - 72.7 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n
      - sf_hot
-     - 72.5 deg
+     - 72.45 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n
      - ss_bcs_hot
-     - 72.67 deg
+     - 72.62 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n_cm
      - ff_wcs_cold
-     - 66.93 deg
+     - 66.96 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm
      - fs_cold
-     - 67.21 deg
+     - 67.24 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm
      - fs_hot
-     - 68.93 deg
+     - 68.96 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm
      - sf_cold
-     - 67.3 deg
+     - 67.33 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm
      - sf_hot
-     - 69.01 deg
+     - 69.04 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm
      - ss_bcs_hot
-     - 69.22 deg
+     - 69.25 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm_fast
      - ff_wcs_cold
-     - 67.93 deg
+     - 67.95 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm_fast
      - fs_cold
-     - 68.2 deg
+     - 68.24 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm_fast
      - fs_hot
-     - 69.95 deg
+     - 69.98 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm_fast
      - sf_cold
-     - 68.3 deg
+     - 68.33 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm_fast
      - sf_hot
-     - 70.1 deg
+     - 70.13 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_cm_fast
      - ss_bcs_hot
-     - 70.72 deg
+     - 70.75 deg
      - at least 45
      - met on the schematic
    * - pm_boost_n_fast
@@ -445,27 +445,27 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - pm_boost_n_fast
      - fs_cold
-     - 74.81 deg
+     - 74.8 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n_fast
      - fs_hot
-     - 74.39 deg
+     - 74.35 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n_fast
      - sf_cold
-     - 74.21 deg
+     - 74.18 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n_fast
      - sf_hot
-     - 73.75 deg
+     - 73.72 deg
      - at least 55
      - met on the schematic
    * - pm_boost_n_fast
      - ss_bcs_hot
-     - 73.75 deg
+     - 73.7 deg
      - at least 55
      - met on the schematic
    * - pm_boost_p
@@ -490,7 +490,7 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - pm_boost_p
      - sf_hot
-     - 79.71 deg
+     - 79.72 deg
      - at least 55
      - met on the schematic
    * - pm_boost_p
@@ -500,62 +500,62 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - pm_boost_p_cm
      - ff_wcs_cold
-     - 75.84 deg
+     - 75.81 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm
      - fs_cold
-     - 76.43 deg
+     - 76.41 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm
      - fs_hot
-     - 77.55 deg
+     - 77.54 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm
      - sf_cold
-     - 77.11 deg
+     - 77.09 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm
      - sf_hot
-     - 78.23 deg
+     - 78.21 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm
      - ss_bcs_hot
-     - 78.11 deg
+     - 78.09 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm_fast
      - ff_wcs_cold
-     - 75.91 deg
+     - 75.89 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm_fast
      - fs_cold
-     - 76.51 deg
+     - 76.5 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm_fast
      - fs_hot
-     - 77.74 deg
+     - 77.73 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm_fast
      - sf_cold
-     - 77.17 deg
+     - 77.16 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm_fast
      - sf_hot
-     - 78.37 deg
+     - 78.36 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_cm_fast
      - ss_bcs_hot
-     - 78.41 deg
+     - 78.4 deg
      - at least 45
      - met on the schematic
    * - pm_boost_p_fast
@@ -590,411 +590,411 @@ corners, where their margin is smallest. Each status is signoff's own.
      - met on the schematic
    * - pm_cmfb
      - ff_wcs_cold
-     - 88.97 deg
+     - 89.04 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb
      - fs_cold
-     - 88.55 deg
+     - 88.63 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb
      - fs_hot
-     - 88.42 deg
+     - 88.48 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb
      - sf_cold
-     - 88.38 deg
+     - 88.46 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb
      - sf_hot
-     - 88.31 deg
+     - 88.37 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb
      - ss_bcs_hot
-     - 88.47 deg
+     - 88.52 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb_fast
      - ff_wcs_cold
-     - 91.6 deg
+     - 91.48 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb_fast
      - fs_cold
-     - 91.56 deg
+     - 91.42 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb_fast
      - fs_hot
-     - 91.34 deg
+     - 91.16 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb_fast
      - sf_cold
-     - 91.25 deg
+     - 91.11 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb_fast
      - sf_hot
-     - 91.04 deg
+     - 90.87 deg
      - at least 45
      - met on the schematic
    * - pm_cmfb_fast
      - ss_bcs_hot
-     - 91.82 deg
+     - 91.57 deg
      - at least 45
      - met on the schematic
    * - pm_sampling
      - ff_wcs_cold
-     - 79.96 deg
+     - 80.22 deg
      - at least 50
      - met on the schematic
    * - pm_sampling
      - fs_cold
-     - 77.36 deg
+     - 77.64 deg
      - at least 50
      - met on the schematic
    * - pm_sampling
      - fs_hot
-     - 76.74 deg
+     - 77 deg
      - at least 50
      - met on the schematic
    * - pm_sampling
      - sf_cold
-     - 75.99 deg
+     - 76.28 deg
      - at least 50
      - met on the schematic
    * - pm_sampling
      - sf_hot
-     - 75.44 deg
+     - 75.71 deg
      - at least 50
      - met on the schematic
    * - pm_sampling
      - ss_bcs_hot
-     - 74.13 deg
+     - 74.42 deg
      - at least 50
      - met on the schematic
    * - pm_sampling_fast
      - ff_wcs_cold
-     - 77.4 deg
+     - 77.62 deg
      - at least 50
      - met on the schematic
    * - pm_sampling_fast
      - fs_cold
-     - 74.17 deg
+     - 74.39 deg
      - at least 50
      - met on the schematic
    * - pm_sampling_fast
      - fs_hot
-     - 73.22 deg
+     - 73.4 deg
      - at least 50
      - met on the schematic
    * - pm_sampling_fast
      - sf_cold
-     - 72.49 deg
+     - 72.72 deg
      - at least 50
      - met on the schematic
    * - pm_sampling_fast
      - sf_hot
-     - 71.73 deg
+     - 71.91 deg
      - at least 50
      - met on the schematic
    * - pm_sampling_fast
      - ss_bcs_hot
-     - 70.55 deg
+     - 70.73 deg
      - at least 50
      - met on the schematic
    * - settling
      - ff_wcs_cold
-     - 0.000101 %
+     - 9.7e-05 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling
      - fs_cold
-     - 0.000306 %
+     - 0.000273 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling
      - fs_hot
-     - 0.000248 %
+     - 0.000242 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling
      - sf_cold
-     - 0.000211 %
+     - 0.000183 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling
      - sf_hot
-     - 0.000158 %
+     - 0.000155 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling
      - ss_bcs_hot
-     - 0.000168 %
+     - 0.000144 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_fast
      - ff_wcs_cold
-     - 0.000151 %
+     - 0.000183 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_fast
      - fs_cold
-     - 0.000678 %
+     - 0.000674 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_fast
      - fs_hot
-     - 0.001022 %
+     - 0.001186 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_fast
      - sf_cold
-     - 0.000432 %
+     - 0.000427 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_fast
      - sf_hot
-     - 0.000719 %
+     - 0.000864 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_fast
      - ss_bcs_hot
-     - 0.000653 %
+     - 0.000736 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - settling_stretch
      - ff_wcs_cold
-     - 0.000262 %
+     - 0.000312 %
      - at most 0.01
-     - met on the schematic
+     - met
    * - settling_stretch
      - fs_cold
      - 0.00067 %
      - at most 0.01
-     - met on the schematic
+     - met
    * - settling_stretch
      - fs_hot
-     - 0.002699 %
+     - 0.003348 %
      - at most 0.01
-     - met on the schematic
+     - met
    * - settling_stretch
      - sf_cold
-     - 0.000467 %
+     - 0.000466 %
      - at most 0.01
-     - met on the schematic
+     - met
    * - settling_stretch
      - sf_hot
-     - 0.002235 %
+     - 0.002811 %
      - at most 0.01
-     - met on the schematic
+     - met
    * - settling_stretch
      - ss_bcs_hot
-     - 0.001457 %
+     - 0.001809 %
      - at most 0.01
-     - met on the schematic
+     - met
    * - startup
      - ff_wcs_cold
-     - 0.00013 %
+     - 0.00033 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - startup
      - fs_cold
-     - 6e-05 %
+     - 0.00035 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - startup
      - fs_hot
-     - 0 %
+     - 0.00012 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - startup
      - sf_cold
-     - 4e-05 %
+     - 0.00011 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - startup
      - sf_hot
-     - 8e-05 %
+     - 0.00062 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - startup
      - ss_bcs_hot
-     - 0.00069 %
+     - 5e-05 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - startup_fast
      - ff_wcs_cold
-     - 0.00013 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
-     - fs_cold
-     - 0.00082 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
-     - fs_hot
-     - 3e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
-     - sf_cold
-     - 2e-05 %
-     - at most 0.025
-     - met on the schematic
-   * - startup_fast
-     - sf_hot
      - 1e-05 %
      - at most 0.025
-     - met on the schematic
+     - met
+   * - startup_fast
+     - fs_cold
+     - 0.0005 %
+     - at most 0.025
+     - met
+   * - startup_fast
+     - fs_hot
+     - 4e-05 %
+     - at most 0.025
+     - met
+   * - startup_fast
+     - sf_cold
+     - 1e-05 %
+     - at most 0.025
+     - met
+   * - startup_fast
+     - sf_hot
+     - 0.00016 %
+     - at most 0.025
+     - met
    * - startup_fast
      - ss_bcs_hot
-     - 0.00084 %
+     - 1e-05 %
      - at most 0.025
-     - met on the schematic
+     - met
    * - supply_current
      - ff_wcs_cold
      - 1.0734 mA
      - at most 1.2
-     - met on the schematic
+     - met
    * - supply_current
      - fs_cold
-     - 1.0597 mA
+     - 1.0598 mA
      - at most 1.2
-     - met on the schematic
+     - met
    * - supply_current
      - fs_hot
      - 1.0502 mA
      - at most 1.2
-     - met on the schematic
+     - met
    * - supply_current
      - sf_cold
      - 1.0634 mA
      - at most 1.2
-     - met on the schematic
+     - met
    * - supply_current
      - sf_hot
      - 1.0531 mA
      - at most 1.2
-     - met on the schematic
+     - met
    * - supply_current
      - ss_bcs_hot
      - 1.0461 mA
      - at most 1.2
-     - met on the schematic
+     - met
    * - supply_fast
      - ff_wcs_cold
-     - 1.9866 mA
+     - 1.9867 mA
      - at most 2.4
-     - met on the schematic
+     - met
    * - supply_fast
      - fs_cold
-     - 1.9598 mA
+     - 1.9599 mA
      - at most 2.4
-     - met on the schematic
+     - met
    * - supply_fast
      - fs_hot
-     - 1.9392 mA
+     - 1.9393 mA
      - at most 2.4
-     - met on the schematic
+     - met
    * - supply_fast
      - sf_cold
-     - 1.9673 mA
+     - 1.9674 mA
      - at most 2.4
-     - met on the schematic
+     - met
    * - supply_fast
      - sf_hot
-     - 1.9451 mA
+     - 1.9452 mA
      - at most 2.4
-     - met on the schematic
+     - met
    * - supply_fast
      - ss_bcs_hot
-     - 1.9297 mA
+     - 1.9299 mA
      - at most 2.4
-     - met on the schematic
+     - met
    * - thd
      - ff_cold
-     - -85.38 dBc
+     - -87.84 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd
      - ff_hot
-     - -90.11 dBc
+     - -92.77 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd
      - fs_cold
-     - -97.57 dBc
+     - -100.34 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd
      - fs_hot
-     - -96.79 dBc
+     - -99.86 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd
      - sf_cold
-     - -93.16 dBc
+     - -95.99 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd
      - sf_hot
-     - -94.1 dBc
+     - -97.11 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast
      - ff_cold
-     - -85.56 dBc
+     - -88.53 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast
      - ff_hot
-     - -89.87 dBc
+     - -91.79 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast
      - fs_cold
-     - -97.03 dBc
+     - -97.85 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast
      - fs_hot
-     - -96.36 dBc
+     - -97.84 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast
      - sf_cold
-     - -92.46 dBc
+     - -94.51 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast
      - sf_hot
-     - -93.88 dBc
+     - -95.64 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast_mismatch
      - ff_cold sample 4
-     - -84.77 dBc
+     - -87.29 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_fast_mismatch
-     - ff_hot sample 3
-     - -88.33 dBc
+     - ff_hot sample 5
+     - -90.9 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_mismatch
-     - ff_cold sample 2
-     - -84.81 dBc
+     - ff_cold sample 4
+     - -86.78 dBc
      - at most -70
-     - met on the schematic
+     - met
    * - thd_mismatch
-     - ff_hot sample 3
-     - -88.47 dBc
+     - ff_hot sample 5
+     - -91.8 dBc
      - at most -70
-     - met on the schematic
+     - met

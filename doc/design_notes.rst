@@ -780,6 +780,14 @@ of the core's blocks and did not change, so it stays listed in signoff/pending. 
 came out meets its limit, the least margins being thd_fast_mismatch at ff_cold (-84.77 dBc) and
 noise_fast at ss_bcs_hot (79 uV).
 
+On commit 2dd461f, whose circuits are those of 93a261c with all three blocks drawn, the run took
+32 minutes. headroom at ff_wcs_cold now gives 203.3 mV (219.7 mV in the fast mode), since its
+bench runs on the bias generator's extraction. noise at ff_wcs_cold gives no figure: its held
+sampling-phase operating point fell back on ngspice's transient method, which the bench refuses,
+as it did on commit 7ed3269. It stays listed in signoff/pending. Every figure that came out meets
+its limit, the least margins being thd_mismatch at ff_cold (-86.78 dBc) and noise_fast at
+ss_bcs_hot (79.01 uV).
+
 Capacitor array in half-picofarad units
 ---------------------------------------
 
